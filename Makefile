@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile   Netlists, simulations and checks of the KHN filter
+# ==============================================================================
+
+CELLS    := miller_ota qfg_resistor tune_generator cm_buffer bias_mirror
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch
+CONFIGS  := $(wildcard signoff/*.toml)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PROBED   := build/stability/khn_probed.spice
+
+.PHONY: all netlist sim test check clean
+
+all: netlist
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(NETLISTS) $(PROBED)
+
+# xschem needs a .xschem folder in HOME, and parallel runs need undo in memory
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice scripts/probe_netlist.tcl
+	@mkdir -p build/stability
+	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice $@
+
+# ------------------------------------------------------------------------------
+# Main job: every bench at typical
+# ------------------------------------------------------------------------------
+
+sim: netlist
+	signoff sim signoff/khn.toml $(BENCHES) --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+check: netlist test
+	@status=0; for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

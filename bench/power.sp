@@ -1,0 +1,28 @@
+* power.sp   Mean supply power, bench current excluded
+* ==============================================================================
+
+.param vdd=1.8 vref=0.9 ibias=1u
+
+vdd       vdd       0 {vdd}
+vref_src  vref_src  0 {vref}
+vin_src   vin_src   0 dc {vref} ac 1
+vtune_src vtune_src 0 0.45
+pre_src   pre_src   0 0
+
+.include fixture.spice
+
+.control
+let f0_target = 1000
+.endc
+.include tune_f0.inc
+
+.control
+destroy all
+tran 1u 1m
+let supply_power = -i(vdd) * v(vdd)
+meas tran mean_power avg supply_power from=0.5m to=1m
+let power_uw = mean_power * 1e6
+echo power_uw = $&power_uw
+.endc
+
+.end

@@ -1,0 +1,52 @@
+* ==============================================================================
+* khn_core.spice   Both tuned integrators of the KHN loop
+* ==============================================================================
+* Estimated wire loads stand in until the core is drawn: 2 fF on the summing
+* nodes, 10 fF on each port.
+
+.subckt khn_core vdd vss hp bp lp vcm vqfg precharge ib_int1 ib_int2
+
+* ------------------------------------------------------------------------------
+* Integrator 1: hp to bp
+* ------------------------------------------------------------------------------
+xr1   hp  x1  vqfg precharge vdd vss qfg_resistor
+xa1   vdd vss vcm x1 bp ib_int1 miller_ota
+
+* C_int, eight 0.625 pF units, bottom plate on the amplifier output
+xc1a  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1b  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1c  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1d  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1e  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1f  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1g  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc1h  x1 bp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* Integrator 2: bp to lp
+* ------------------------------------------------------------------------------
+xr2   bp  x2  vqfg precharge vdd vss qfg_resistor
+xa2   vdd vss vcm x2 lp ib_int2 miller_ota
+
+xc2a  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2b  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2c  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2d  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2e  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2f  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2g  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+xc2h  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_x1  x1  vss 2f
+cw_x2  x2  vss 2f
+cw_hp  hp  vss 10f
+cw_bp  bp  vss 10f
+cw_lp  lp  vss 10f
+cw_vcm vcm vss 10f
+cw_vq  vqfg vss 10f
+cw_pre precharge vss 10f
+
+.ends khn_core

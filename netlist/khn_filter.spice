@@ -1,0 +1,60 @@
+* ==============================================================================
+* khn_filter.spice   KHN state-variable filter, top level
+* ==============================================================================
+* Summing resistors are 100 kOhm res_high_po units (w = 0.69 um, l = 211.3 um),
+* bodies on vss. r_in = r_fb = r_lp = 200 kOhm; r_bp = 600 kOhm and
+* r_cm = 300 kOhm feed a third of bp to the summer, so Q = 1.
+
+.include khn_core.spice
+
+.subckt khn_filter vdd vss vin vref ibias vtune precharge lp bp hp vcm
+
+* ------------------------------------------------------------------------------
+* Bias, common mode and tuning
+* ------------------------------------------------------------------------------
+xbias vdd vss ibias ib_sum ib_int1 ib_int2 ib_cm ib_tune bias_mirror
+xcm   vdd vss vref vcm ib_cm cm_buffer
+xtune vdd vss vtune vcm vqfg ib_tune tune_generator
+
+* ------------------------------------------------------------------------------
+* Summing amplifier
+* ------------------------------------------------------------------------------
+xsum  vdd vss sp sn hp ib_sum miller_ota
+
+* r_in, vin to sn
+xrin1 vin  rin  vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrin2 rin  sn   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+* r_fb, hp to sn
+xrfb1 hp   rfb  vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrfb2 rfb  sn   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+* r_lp, lp to sn
+xrlp1 lp   rlp  vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrlp2 rlp  sn   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+* r_bp, bp to sp, six units
+xrbp1 bp   rbp1 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrbp2 rbp1 rbp2 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrbp3 rbp2 rbp3 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrbp4 rbp3 rbp4 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrbp5 rbp4 rbp5 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrbp6 rbp5 sp   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+* r_cm, vcm to sp, three units
+xrcm1 vcm  rcm1 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrcm2 rcm1 rcm2 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+xrcm3 rcm2 sp   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+
+* ------------------------------------------------------------------------------
+* Integrators
+* ------------------------------------------------------------------------------
+xcore vdd vss hp bp lp vcm vqfg precharge ib_int1 ib_int2 khn_core
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_sn  sn   vss 2f
+cw_sp  sp   vss 2f
+cw_vin vin  vss 10f
+cw_ref vref vss 10f
+cw_vt  vtune vss 10f
+cw_ib  ibias vss 10f
+
+.ends khn_filter

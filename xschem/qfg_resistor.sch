@@ -1,0 +1,125 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {qfg_resistor three-unit quasi-floating-gate MOS resistor} -900 -800 0 0 0.5 0.5 {}
+C {iopin.sym} -900 -570 0 0 {name=p1 lab=a}
+C {iopin.sym} -900 -540 0 0 {name=p2 lab=b}
+C {ipin.sym} -900 -510 0 0 {name=p3 lab=vqfg}
+C {ipin.sym} -900 -480 0 0 {name=p4 lab=precharge}
+C {ipin.sym} -900 -450 0 0 {name=p5 lab=vdd}
+C {ipin.sym} -900 -420 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -500 0 0 {name=MP1 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 -470 0 0 {name=l1 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -520 -500 0 0 {name=l2 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -480 -530 0 0 {name=l3 sig_type=std_logic lab=a}
+C {lab_pin.sym} -480 -500 0 0 {name=l4 sig_type=std_logic lab=a}
+T {unit 1, W/L = 60 for R <= 1.9 MOhm at ss_cold
+gate area 60 um2 for matching, well on its a side} -460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -500 0 0 {name=MP2 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -470 0 0 {name=l5 sig_type=std_logic lab=n2}
+C {lab_pin.sym} -220 -500 0 0 {name=l6 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -180 -530 0 0 {name=l7 sig_type=std_logic lab=n1}
+C {lab_pin.sym} -180 -500 0 0 {name=l8 sig_type=std_logic lab=n1}
+T {unit 2, one size as MP1} -160 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MP3 L=1 W=60 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -470 0 0 {name=l9 sig_type=std_logic lab=b}
+C {lab_pin.sym} 80 -500 0 0 {name=l10 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 120 -530 0 0 {name=l11 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 120 -500 0 0 {name=l12 sig_type=std_logic lab=n2}
+T {unit 3, one size as MP1} 140 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CA1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -530 0 0 {name=l13 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 400 -470 0 0 {name=l14 sig_type=std_logic lab=a}
+T {a-side weight 1 - n/2 with the gate's own caps} 440 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -530 0 0 {name=l15 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 700 -470 0 0 {name=l16 sig_type=std_logic lab=n1}
+T {b-side weight n/2, even-order null} 740 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CA2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -530 0 0 {name=l17 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1000 -470 0 0 {name=l18 sig_type=std_logic lab=n1}
+T {one size as CA1} 1040 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} -500 -280 0 0 {name=l19 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -500 -220 0 0 {name=l20 sig_type=std_logic lab=n2}
+T {one size as CB1} -460 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=CA3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -200 -280 0 0 {name=l21 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -200 -220 0 0 {name=l22 sig_type=std_logic lab=n2}
+T {one size as CA1} -160 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
+T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -280 0 0 {name=l25 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 380 -250 0 0 {name=l26 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 420 -220 0 0 {name=l27 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} 420 -250 0 0 {name=l28 sig_type=std_logic lab=vqfg}
+T {precharge switch, p-well in deep n-well at vqfg
+L = 1 um keeps its channel leak below the junction's} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -280 0 0 {name=l29 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 680 -250 0 0 {name=l30 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 720 -220 0 0 {name=l31 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} 720 -250 0 0 {name=l32 sig_type=std_logic lab=vqfg}
+T {one size as MS1} 740 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -280 0 0 {name=l33 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1020 -220 0 0 {name=l35 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} 1020 -250 0 0 {name=l36 sig_type=std_logic lab=vqfg}
+T {one size as MS1} 1040 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MD1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 30 0 0 {name=l37 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -520 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -30 0 0 {name=l39 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} -480 0 0 0 {name=l40 sig_type=std_logic lab=vqfg}
+T {always-off dummy, its p+/n-well junction
+balances the switch's n+/p-well junction} -460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MD2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 30 0 0 {name=l41 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -220 0 0 0 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -30 0 0 {name=l43 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} -180 0 0 0 {name=l44 sig_type=std_logic lab=vqfg}
+T {one size as MD1} -160 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MD3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 30 0 0 {name=l45 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 80 0 0 0 {name=l46 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 -30 0 0 {name=l47 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} 120 0 0 0 {name=l48 sig_type=std_logic lab=vqfg}
+T {one size as MD1} 140 40 0 0 0.2 0.2 {}
+C {capa.sym} 400 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 -30 0 0 {name=l49 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 400 30 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {estimated wire load} 440 40 0 0 0.2 0.2 {}
+C {capa.sym} 700 0 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 -30 0 0 {name=l51 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 700 30 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 0 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {capa.sym} -500 250 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -500 220 0 0 {name=l55 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -500 280 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {capa.sym} -200 250 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -200 220 0 0 {name=l57 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -200 280 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {capa.sym} 100 250 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 100 220 0 0 {name=l59 sig_type=std_logic lab=a}
+C {lab_pin.sym} 100 280 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {capa.sym} 400 250 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 220 0 0 {name=l61 sig_type=std_logic lab=b}
+C {lab_pin.sym} 400 280 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {capa.sym} 700 250 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 220 0 0 {name=l63 sig_type=std_logic lab=vqfg}
+C {lab_pin.sym} 700 280 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 250 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1000 220 0 0 {name=l65 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 1000 280 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {capa.sym} -500 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -500 470 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -500 530 0 0 {name=l68 sig_type=std_logic lab=vss}
