@@ -26,9 +26,9 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice scripts/probe_netlist.tcl
+$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice scripts/probe_netlist.tcl
 	@mkdir -p build/stability
-	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice $@
+	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice $@
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at typical

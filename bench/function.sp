@@ -13,7 +13,7 @@ vdd       vdd       0 dc {vdd} pwl(0 0 100u {vdd})
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1 sin({vref} 20m 1k 2.5m)
 vtune_src vtune_src 0 0.45
-pre_src   pre_src   0 dc 0 pwl(0 0 100u {vdd} 2.1m {vdd} 2.100001m 0)
+vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 2.1m {vdd} 2.100001m 0)
 
 .include fixture.spice
 

@@ -10,7 +10,7 @@ vdd       vdd       0 dc {vdd} pwl(0 0 100u {vdd})
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1
 vtune_src vtune_src 0 0.45
-pre_src   pre_src   0 dc 0 pwl(0 0 100u {vdd} 1m {vdd} 1.000001m 0)
+vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 1m {vdd} 1.000001m 0)
 
 .include fixture.spice
 

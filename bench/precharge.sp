@@ -1,8 +1,10 @@
 * precharge.sp   QFG gates against vqfg after precharge from a supply ramp
 * ==============================================================================
-* vdd ramps from 0 in 100 us with precharge high beside it, precharge falls
-* at 300 us with vin at vref, and every gate is compared with vqfg 100 us
-* later, at vtune = 0 and at 0.9 V.
+* vdd ramps from 0 in 100 us with precharge high beside it and precharge
+* falls at 300 us with vin at vref, at vtune = 0 and at 0.9 V. Every gate is
+* compared with vqfg just before release. At vtune = 0 the tuning generator
+* runs on picoamperes and vqfg is still creeping at release, which the bench
+* prints as vqfg_drift_mv.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
@@ -11,7 +13,7 @@ vdd       vdd       0 dc {vdd} pwl(0 0 100u {vdd})
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1
 vtune_src vtune_src 0 0
-pre_src   pre_src   0 dc 0 pwl(0 0 100u {vdd} 300u {vdd} 300.001u 0)
+vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 300u {vdd} 300.001u 0)
 
 .include fixture.spice
 

@@ -1,22 +1,34 @@
 * ==============================================================================
-* precharge_gates.inc   Each QFG gate less vqfg at 400 us
+* precharge_gates.inc   Each QFG gate less vqfg at the end of precharge
 * ==============================================================================
+* gate_error_mv is taken 1 us before release. release_step_mv is each gate's
+* step from then to 100 us after release (switch charge injection), and
+* vqfg_drift_mv is vqfg's own move over the same time.
 
 .control
 tran 0.5u 400u 0 0.5u
+let before = 299u
+let after  = 400u
+
 let gate_1_1 = v(xdut.xcore.xr1.g1) - v(xdut.vqfg)
 let gate_1_2 = v(xdut.xcore.xr1.g2) - v(xdut.vqfg)
 let gate_1_3 = v(xdut.xcore.xr1.g3) - v(xdut.vqfg)
 let gate_2_1 = v(xdut.xcore.xr2.g1) - v(xdut.vqfg)
 let gate_2_2 = v(xdut.xcore.xr2.g2) - v(xdut.vqfg)
 let gate_2_3 = v(xdut.xcore.xr2.g3) - v(xdut.vqfg)
-meas tran error_1_1 find gate_1_1 at=400u
-meas tran error_1_2 find gate_1_2 at=400u
-meas tran error_1_3 find gate_1_3 at=400u
-meas tran error_2_1 find gate_2_1 at=400u
-meas tran error_2_2 find gate_2_2 at=400u
-meas tran error_2_3 find gate_2_3 at=400u
-meas tran vqfg_end find v(xdut.vqfg) at=400u
+meas tran error_1_1 find gate_1_1 at=299u
+meas tran error_1_2 find gate_1_2 at=299u
+meas tran error_1_3 find gate_1_3 at=299u
+meas tran error_2_1 find gate_2_1 at=299u
+meas tran error_2_2 find gate_2_2 at=299u
+meas tran error_2_3 find gate_2_3 at=299u
+meas tran step_1_1 find v(xdut.xcore.xr1.g1) at=400u
+meas tran step_1_3 find v(xdut.xcore.xr1.g3) at=400u
+meas tran held_1_1 find v(xdut.xcore.xr1.g1) at=299u
+meas tran held_1_3 find v(xdut.xcore.xr1.g3) at=299u
+meas tran vqfg_before find v(xdut.vqfg) at=299u
+meas tran vqfg_after  find v(xdut.vqfg) at=400u
+
 let gate_error_mv = error_1_1 * 1e3
 echo gate_error_mv = $&gate_error_mv
 let gate_error_mv = error_1_2 * 1e3
@@ -29,5 +41,12 @@ let gate_error_mv = error_2_2 * 1e3
 echo gate_error_mv = $&gate_error_mv
 let gate_error_mv = error_2_3 * 1e3
 echo gate_error_mv = $&gate_error_mv
+
+let release_step_mv = (step_1_1 - held_1_1) * 1e3
+echo release_step_mv = $&release_step_mv
+let release_step_mv = (step_1_3 - held_1_3) * 1e3
+echo release_step_mv = $&release_step_mv
+let vqfg_drift_mv = (vqfg_after - vqfg_before) * 1e3
+echo vqfg_drift_mv = $&vqfg_drift_mv
 destroy all
 .endc

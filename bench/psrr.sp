@@ -7,7 +7,7 @@ vdd       vdd       0 dc {vdd} ac 0
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1
 vtune_src vtune_src 0 0.45
-pre_src   pre_src   0 0
+vpre      pre_src   0 0
 
 .include fixture.spice
 

@@ -11,7 +11,7 @@ vdd       vdd       0 {vdd}
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1 sin({vref} 0.1 1k 0.5m)
 vtune_src vtune_src 0 0.45
-pre_src   pre_src   0 dc 0 pwl(0 {vdd} 200u {vdd} 200.001u 0)
+vpre      pre_src   0 dc 0 pwl(0 {vdd} 200u {vdd} 200.001u 0)
 
 .include fixture.spice
 

@@ -5,11 +5,11 @@ KHN Filter Design Review Record
 1 Findings
 ==========
 
-The plan was reviewed before design work by readers who had only the
-requirements and the plan, and again later by reading the plan and the
-specification. Each finding is listed with the case that shows it, its
-severity, the fix and the row or run of ``signoff/khn.toml`` that covers it.
-Rows named in ``signoff/pending`` are not met yet or not built yet.
+The plan was reviewed before design work, and a second set of cases came
+later from reading the plan and the specification. Each finding is listed
+with the case that shows it, its severity, the fix and the row or run of the
+sign-off configuration that covers it. Items marked pending are on the
+pending list of the sign-off configuration.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -95,4 +95,4 @@ Rows named in ``signoff/pending`` are not met yet or not built yet.
      - A complementary dummy pfet (always off, p+ on the gate, n-well on
        vqfg) puts an equal junction in anti-parallel, so the gate leak is
        odd in (gate - vqfg) and a symmetric swing gives no mean current.
-     - pending (rectification case)
+     - pending (rectification); the dummy leaves +12.4 mV at ss_cold

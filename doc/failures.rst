@@ -8,3 +8,91 @@ KHN Filter Design Failures
 Each design failure met on the way is kept here with its cause and its fix,
 in the order in which it was met.
 
+1.1 bias_mirror diode on a dangling net
+---------------------------------------
+
+The gate of the PMOS diode MP0 was labelled with a net name that nothing
+else used, so the mirror had no diode and xschem exited with code 10 while
+still writing a netlist. The label was corrected, and the Makefile now stops
+when xschem fails.
+
+1.2 Bench source read as an unknown element
+-------------------------------------------
+
+The precharge source was named pre_src. ngspice takes the first letter as
+the element type, so the decks stopped with "Unable to find definition of
+model". The source is now vpre.
+
+1.3 Common-mode buffer margin from its closed-loop response
+------------------------------------------------------------
+
+The buffer's loop is closed inside its cell, and its loop gain was first
+taken as H / (1 - H) from vref to vcm. This read 80 degrees where double
+injection at the gate of the inverting input reads 69, because the input
+pair's capacitances carry vref forward to the output near crossover. The
+stability bench now breaks that gate in a copy of the netlist generated
+from the schematic and closes it through a Tian probe.
+
+1.4 miller_ota input pair near triode at ss_cold
+------------------------------------------------
+
+With pfet_01v8 loads the mirror's Vsg was about 1.2 V at ss_cold, leaving
+0.2 V across the input pair. Its gate-drain capacitance grew and coupled the
+diode node, which follows VDD, into the integrator's summing node. The
+integrator's VDD-to-output gain at 1 kHz was -48 dB. The three PMOS devices
+are now pfet_01v8_lvt, which gives -61 dB at the cost of some offset.
+
+1.5 QFG swing sweep at a fixed bias
+-----------------------------------
+
+With vqfg fixed at the tt value for 1 kHz, the resistor at ss_cold was
+296 MOhm instead of 32 MOhm and HD3 read 2.06 %. The bench now finds vqfg for
+32 MOhm at each corner. Trapezoidal integration also left ringing in the
+source currents that raised HD3 from 1.3 % to 2.3 %, so the bench uses Gear
+integration.
+
+1.6 Transconductor sizes without a model
+----------------------------------------
+
+The kit has no nfet_01v8 model beyond L = 20 um, and the ss model stops with
+a negative Pclm at W = 0.42 um. The transconductor is four W = 0.5 um,
+L = 20 um devices in series.
+
+1.7 Precharge switch length
+---------------------------
+
+With L = 1 um the switch shifted the gates by -2.4 mV at release, which puts
+R about 7 % low. L = 0.5 um gives -0.8 to -1.3 mV. A longer switch barely
+lowers its leakage.
+
+1.8 Gate drift under a sustained tone
+-------------------------------------
+
+After release, a sustained signal is rectified by the switch's n+/p-well
+junction, which conducts when the gate dips below vqfg. For a 70 mV peak at
+the gate the mean gate rises by 27 to 34 mV, computed from a DC sweep of the
+gate leak with gmin at 1e-18 S. A complementary dummy pfet (always off, p+
+on the gate, n-well on vqfg) now puts an equal junction in anti-parallel.
+At the 1 kHz bias the shift becomes +1.4 mV at tt, +12.4 mV at ss_cold and
+-1.3 mV at ff_hot. Below about vqfg = 0.2 V the switch's channel leak
+dominates and rectifies the same way, which the dummy cannot balance. This
+case is still open.
+
+1.9 f0 moves at release and with level
+--------------------------------------
+
+The AC search for vtune sees the gates at vqfg. After release the switch's
+charge leaves them about 1 mV low, which raises f0 by about 3 %, and a
+20 mV tone raises f0 by about 3 % more than a 2 mV tone does. The function
+bench therefore reads HP about 0.8 dB below LP at 1 kHz (-0.94 dB at ff_hot
+against the -1 dB limit). Not yet mended.
+
+1.10 vqfg creeps at vtune = 0
+-----------------------------
+
+At vtune = 0 the tuning generator's loop runs on picoamperes, so vqfg is
+still rising tens of milliseconds after the supply ramp (12 mV in the
+100 us after release at tt). The gates hold whatever vqfg was at release.
+The precharge bench judges the gates just before release and prints the
+drift. At the low end of the range precharge must stay high until vqfg has
+settled.

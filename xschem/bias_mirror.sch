@@ -28,7 +28,7 @@ C {lab_pin.sym} -180 -500 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matched to MN0} -160 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MP0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -470 0 0 {name=l9 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 80 -500 0 0 {name=l10 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 80 -500 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 120 -530 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -500 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {L = 4 um for matching and PSRR

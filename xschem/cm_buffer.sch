@@ -17,22 +17,22 @@ C {lab_pin.sym} -480 -470 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 -500 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {diode for the 1 uA input
 unit device of every nfet mirror} -460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -500 0 0 {name=MNT L=2 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -500 0 0 {name=MNT L=2 W=48 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -530 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -220 -500 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -180 -470 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -500 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {24 units: 24 uA tail
-Vds 0.3 V at ss_cold is above Vdsat} -160 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=MN1 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+Vds 0.36 V at ss_cold, Vdsat 0.09 V} -160 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -500 0 0 {name=MN1 L=2 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -530 0 0 {name=l9 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 80 -500 0 0 {name=l10 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 120 -470 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -500 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {lvt keeps the tail in saturation
-I/W 0.15 uA/um: gm 300 uS at 12 uA
-160 um2 for offset} 140 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MN2 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+weak inversion: gm 280 uS at 12 uA
+256 um2 for 0.55 mV offset sigma} 140 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -500 0 0 {name=MN2 L=2 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 0 {name=l13 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 380 -500 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 -470 0 0 {name=l15 sig_type=std_logic lab=tail}
@@ -50,39 +50,39 @@ C {lab_pin.sym} 980 -500 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1020 -470 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -500 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {1 uA into the vbpc diode} 1040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -250 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 -250 0 0 {name=MPB L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -220 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -520 -250 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -480 -280 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -250 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {1/16 of MP1 at equal density} -460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=MP1 L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {unit of the pfet mirror, 1/17 of MP1} -460 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=MP1 L=6 W=68 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -220 0 0 {name=l29 sig_type=std_logic lab=f1}
 C {lab_pin.sym} -220 -250 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -180 -280 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -250 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {16 uA fold source
-low I/W keeps Vsg under 1.2 V at ss_cold
-long L: low gm for offset} -160 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -250 0 0 {name=MP2 L=4 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {17 uA fold source: 12 uA pair + 5 uA cascode
+low I/W keeps Vsg at 1.27 V at ss_cold
+L = 6 um: low gm/Id for offset} -160 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -250 0 0 {name=MP2 L=6 W=68 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -220 0 0 {name=l33 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 80 -250 0 0 {name=l34 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -280 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -250 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matched to MP1} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=MPC L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=MPC L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -220 0 0 {name=l37 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 380 -250 0 0 {name=l38 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -280 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -250 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {weak diode: vbpc leaves
-about 0.3 V on MP1 and MP2} 440 -210 0 0 0.2 0.2 {}
+0.34 V or more on MP1 and MP2} 440 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -250 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -220 0 0 {name=l41 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 680 -250 0 0 {name=l42 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 720 -280 0 0 {name=l43 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 720 -250 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {4 uA cascode, lvt for headroom
+T {5 uA cascode, lvt for headroom
 at ss_cold} 740 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -250 0 0 {name=MP4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -220 0 0 {name=l45 sig_type=std_logic lab=vcm}
@@ -90,19 +90,19 @@ C {lab_pin.sym} 980 -250 0 0 {name=l46 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1020 -280 0 0 {name=l47 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1020 -250 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {matched to MP3} 1040 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MPS L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MPS L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 30 0 0 {name=l49 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -520 0 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -480 -30 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 0 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {1 uA into the vbnc diode} -460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MNC L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MNC L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -30 0 0 {name=l53 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -220 0 0 0 {name=l54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} -180 30 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 0 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {weak diode: vbnc leaves
-about 0.2 V on MN3 and MN4} -160 40 0 0 0.2 0.2 {}
+0.22 V or more on MN3 and MN4} -160 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l57 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 80 0 0 0 {name=l58 sig_type=std_logic lab=vbnc}
@@ -132,7 +132,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -500 250 0 0 {name=CL model=cap_mim_m3_1 W=25 
 C {lab_pin.sym} -500 220 0 0 {name=l73 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -500 280 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {5 pF on vcm: dominant pole
-and low Zout above 30 kHz} -460 290 0 0 0.2 0.2 {}
+loop crossover near 6 MHz} -460 290 0 0 0.2 0.2 {}
 C {capa.sym} -200 250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} -200 220 0 0 {name=l75 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -200 280 0 0 {name=l76 sig_type=std_logic lab=vss}

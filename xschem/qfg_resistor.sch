@@ -33,16 +33,18 @@ T {unit 3, one size as MP1} 140 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CA1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -470 0 0 {name=l14 sig_type=std_logic lab=a}
-T {a-side weight 1 - n/2 with the gate's own caps} 440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {a-side weight 1 - n/2, the gate's own
+caps to its well add to this side} 440 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=l15 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 -470 0 0 {name=l16 sig_type=std_logic lab=n1}
-T {b-side weight n/2, even-order null} 740 -460 0 0 0.2 0.2 {}
+T {b-side weight n/2 with the gate caps
+size set by the swing sweep HD2 null} 740 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CA2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 0 {name=l17 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1000 -470 0 0 {name=l18 sig_type=std_logic lab=n1}
 T {one size as CA1} 1040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -280 0 0 {name=l19 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -500 -220 0 0 {name=l20 sig_type=std_logic lab=n2}
 T {one size as CB1} -460 -210 0 0 0.2 0.2 {}
@@ -50,43 +52,44 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=CA3 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} -200 -280 0 0 {name=l21 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -200 -220 0 0 {name=l22 sig_type=std_logic lab=n2}
 T {one size as CA1} -160 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
 T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l25 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 -250 0 0 {name=l26 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 420 -220 0 0 {name=l27 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 420 -250 0 0 {name=l28 sig_type=std_logic lab=vqfg}
 T {precharge switch, p-well in deep n-well at vqfg
-L = 1 um keeps its channel leak below the junction's} 440 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+small for 1 mV charge injection at release} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 0 {name=l29 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 680 -250 0 0 {name=l30 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 720 -220 0 0 {name=l31 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 720 -250 0 0 {name=l32 sig_type=std_logic lab=vqfg}
 T {one size as MS1} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l33 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 1020 -220 0 0 {name=l35 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 1020 -250 0 0 {name=l36 sig_type=std_logic lab=vqfg}
 T {one size as MS1} 1040 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MD1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MD1 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 30 0 0 {name=l37 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -520 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -30 0 0 {name=l39 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} -480 0 0 0 {name=l40 sig_type=std_logic lab=vqfg}
-T {always-off dummy, its p+/n-well junction
-balances the switch's n+/p-well junction} -460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MD2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {always-off dummy, n-well at vqfg, its p+ junction
+mirrors the switch's n+ one (leak odd in g - vqfg)
+W = 0.84 balances tt and ff_hot at the 1 kHz bias} -460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MD2 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 30 0 0 {name=l41 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -220 0 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -30 0 0 {name=l43 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} -180 0 0 0 {name=l44 sig_type=std_logic lab=vqfg}
 T {one size as MD1} -160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MD3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MD3 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l45 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 80 0 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -30 0 0 {name=l47 sig_type=std_logic lab=vqfg}

@@ -1,0 +1,95 @@
+* qfg_swing  qfg_resistor distortion at 100 mV peak, 1 kHz bias
+*-------------------------------------------------------------------------------
+* qfg_swing.sp   Swing sweep of one QFG resistor at the 1 kHz bias
+*-------------------------------------------------------------------------------
+
+.param vdd=1.8 vref=0.9 ibias=1u
+.param vqfg_bias=0.2651
+.param amplitude=0.1
+
+*===============================================================================
+* Supply, gate bias and precharge
+*===============================================================================
+vdd        vdd   0     {vdd}
+vqfg       vqfg  0     {vqfg_bias}
+vprecharge pre0  0     pwl(0 {vdd} 100u {vdd} 100.001u 0)
+rprecharge pre0  pre   100
+
+*===============================================================================
+* Drive and virtual ground
+*===============================================================================
+vdrive     a0    0     {vref}
+vsine      a1    a0    sin(0 {amplitude} 1k 200u)
+rdrive     a1    a     1k
+vground    b     0     {vref}
+
+x1 a b vqfg pre vdd 0 qfg_resistor
+
+* The resistor current is a few nA, so abstol is lowered. Gear integration is
+* used because trapezoidal ringing in the source currents swamps the harmonics.
+.option abstol=1e-15 reltol=1e-4 method=gear
+
+.control
+
+*===============================================================================
+* 1 kHz bias at this corner
+*===============================================================================
+* vqfg_bias is the tt value. The gate bias is bisected from it to R = 32 MOhm
+* with the gates held at vqfg, so every corner is judged at its own 1 kHz bias.
+setplot const
+let target = 32
+let low = @vqfg[dc] - 0.15
+let high = @vqfg[dc] + 0.15
+let step = 0
+while step < 18
+  let middle = (low + high)/2
+  alter vqfg dc = middle
+  dc vdrive 0.899 0.901 0.002
+  let resistance = (v(a)[1] - v(a)[0]) / (i(vground)[1] - i(vground)[0]) / 1e6
+  set found = $&resistance
+  destroy
+  setplot const
+  let resistance = $found
+  if resistance < target
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+
+alter vqfg dc = middle
+dc vdrive 0.899 0.901 0.002
+let qfg_r_mohm = (v(a)[1] - v(a)[0]) / (i(vground)[1] - i(vground)[0]) / 1e6
+let qfg_vqfg_v = middle
+print qfg_vqfg_v qfg_r_mohm
+
+*===============================================================================
+* Sine after release, harmonics over the third period
+*===============================================================================
+tran 0.5u 3.2m 0 1u
+linearize i(vground)
+let phase = 2*pi*1k*(time - 200u)
+let window = time ge 2.2m
+let weight = mean(window)
+let current = i(vground)
+let a1 = 2*mean(window*current*sin(phase))/weight
+let b1 = 2*mean(window*current*cos(phase))/weight
+let a2 = 2*mean(window*current*sin(2*phase))/weight
+let b2 = 2*mean(window*current*cos(2*phase))/weight
+let a3 = 2*mean(window*current*sin(3*phase))/weight
+let b3 = 2*mean(window*current*cos(3*phase))/weight
+let fundamental = sqrt(a1^2 + b1^2)
+
+* A missing or vanishing fundamental must stop the run, not print a ratio.
+if fundamental < 1e-12
+  echo qfg_swing: no fundamental current, run void
+  quit 1
+end
+
+let qfg_hd2_pct = 100*sqrt(a2^2 + b2^2)/fundamental
+let qfg_hd3_pct = 100*sqrt(a3^2 + b3^2)/fundamental
+print qfg_hd2_pct qfg_hd3_pct
+.endc
+
+.end
