@@ -10,7 +10,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PROBED   := build/stability/khn_probed.spice
 
-.PHONY: all netlist sim test check clean
+CROSSING_BENCHES := tune function stability qfg_swing cm_zout precharge
+CROSSING_CORNERS := ff_hot_low,ss_cold_low_passives,ff_hot_high_passives
+
+.PHONY: all netlist sim test check crossings clean
 
 all: netlist
 
@@ -50,6 +53,13 @@ check: netlist test
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+crossings: netlist
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
-* qfg_swing  qfg_resistor distortion at 100 mV peak, 1 kHz bias
-*-------------------------------------------------------------------------------
 * qfg_swing.sp   Swing sweep of one QFG resistor at the 1 kHz bias
-*-------------------------------------------------------------------------------
+* ==============================================================================
+* The resistor carries a 100 mV peak sine at 1 kHz from a driven end to a
+* held one, with precharge released first. ngspice's fourier gives the
+* harmonics of the current over the last period.
+* ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
 .param vqfg_bias=0.2651
@@ -65,21 +67,13 @@ let qfg_vqfg_v = middle
 print qfg_vqfg_v qfg_r_mohm
 
 *===============================================================================
-* Sine after release, harmonics over the third period
+* Sine after release, harmonics over the last period
 *===============================================================================
 tran 0.5u 3.2m 0 1u
-linearize i(vground)
-let phase = 2*pi*1k*(time - 200u)
-let window = time ge 2.2m
-let weight = mean(window)
-let current = i(vground)
-let a1 = 2*mean(window*current*sin(phase))/weight
-let b1 = 2*mean(window*current*cos(phase))/weight
-let a2 = 2*mean(window*current*sin(2*phase))/weight
-let b2 = 2*mean(window*current*cos(2*phase))/weight
-let a3 = 2*mean(window*current*sin(3*phase))/weight
-let b3 = 2*mean(window*current*cos(3*phase))/weight
-let fundamental = sqrt(a1^2 + b1^2)
+set fourgridsize = 2000
+fourier 1k i(vground)
+let harmonics = fourier11
+let fundamental = harmonics[1][1]
 
 * A missing or vanishing fundamental must stop the run, not print a ratio.
 if fundamental < 1e-12
@@ -87,9 +81,10 @@ if fundamental < 1e-12
   quit 1
 end
 
-let qfg_hd2_pct = 100*sqrt(a2^2 + b2^2)/fundamental
-let qfg_hd3_pct = 100*sqrt(a3^2 + b3^2)/fundamental
-print qfg_hd2_pct qfg_hd3_pct
+let qfg_hd2_pct = 100*harmonics[1][2]/fundamental
+let qfg_hd3_pct = 100*harmonics[1][3]/fundamental
+let qfg_r_large_mohm = 0.1/fundamental/1e6
+print qfg_hd2_pct qfg_hd3_pct qfg_r_large_mohm
 .endc
 
 .end
