@@ -82,10 +82,15 @@ case is still open.
 --------------------------------------
 
 The AC search for vtune sees the gates at vqfg. After release the switch's
-charge leaves them about 1 mV low, which raises f0 by about 3 %, and a
-20 mV tone raises f0 by about 3 % more than a 2 mV tone does. The function
-bench therefore reads HP about 0.8 dB below LP at 1 kHz (-0.94 dB at ff_hot
-against the -1 dB limit). Not yet mended.
+charge leaves them about 1 mV low, which raises f0 by about 3 %. The QFG
+resistor's large-signal resistance also falls with swing: against a 2 mV
+peak, by 3 % at 20 mV, 5.5 % at 40 mV and 10 % at 100 mV (qfg_swing at tt,
+gates released). Four times the averaging capacitance left this unchanged,
+so it comes from the units themselves in the kit's model, not from the
+gate's own capacitance. In the function bench the two raise f0 by about 6 %
+over the AC search, so HP reads about 1 dB below LP at 1 kHz. Before Q was
+centred (1.11) HP read -0.94 dB at ff_hot against the -1 dB limit. The
+release step and the level dependence are not mended.
 
 1.10 vqfg creeps at vtune = 0
 -----------------------------
@@ -96,3 +101,11 @@ still rising tens of milliseconds after the supply ramp (12 mV in the
 The precharge bench judges the gates just before release and prints the
 drift. At the low end of the range precharge must stay high until vqfg has
 settled.
+
+1.11 Q 2.5 % low at every corner
+--------------------------------
+
+With r_bp = 600 kOhm and r_cm = 300 kOhm, Q read 0.973 to 0.985 at all three
+corners, from the C_a feedthrough across each QFG resistor and the buffer's
+output impedance. A 22.7 kOhm trim piece in r_bp centres Q at 0.997 to
+1.010 and lifts the function bench's worst gain from -0.94 dB to -0.73 dB.

@@ -60,12 +60,12 @@ bench feeds.
      - 27.4
    * - LP, BP, HP gain at f0 (dB)
      - -1 to 1
-     - 0.13, -0.31, -0.83
-     - 0.04, -0.29, -0.72
-     - 0.18, -0.29, -0.82
+     - 0.35, -0.10, -0.63
+     - 0.23, -0.08, -0.50
+     - 0.40, -0.09, -0.63
    * - least phase margin of the four loops (deg)
      - at least 60
-     - 67.4
+     - 67.3
      - 65.8
      - 71.4
    * - QFG HD3 / HD2 at 100 mV (%)

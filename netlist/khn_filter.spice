@@ -2,8 +2,10 @@
 * khn_filter.spice   KHN state-variable filter, top level
 * ==============================================================================
 * Summing resistors are 100 kOhm res_high_po units (w = 0.69 um, l = 211.3 um),
-* bodies on vss. r_in = r_fb = r_lp = 200 kOhm; r_bp = 600 kOhm and
-* r_cm = 300 kOhm feed a third of bp to the summer, so Q = 1.
+* bodies on vss. r_in = r_fb = r_lp = 200 kOhm. r_bp and r_cm = 300 kOhm feed
+* about a third of bp to the summer. r_bp is six units and a 22.7 kOhm trim
+* piece (l = 47 um), which centres Q at 1: with 600 kOhm the C_a feedthrough
+* and the buffer's output impedance left Q 2.5 % low at every corner.
 
 .include khn_core.spice
 
@@ -30,8 +32,9 @@ xrfb2 rfb  sn   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * r_lp, lp to sn
 xrlp1 lp   rlp  vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 xrlp2 rlp  sn   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
-* r_bp, bp to sp, six units
-xrbp1 bp   rbp1 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
+* r_bp, bp to sp, six units and the trim piece
+xrbp0 bp   rbp0 vss sky130_fd_pr__res_high_po_0p69 L=47 mult=1 m=1
+xrbp1 rbp0 rbp1 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 xrbp2 rbp1 rbp2 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 xrbp3 rbp2 rbp3 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 xrbp4 rbp3 rbp4 vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1

@@ -41,14 +41,15 @@ Offset and Q under mismatch are 30 fixed-seed samples at tt.
 |---|---|---|---|---|---|
 | f0 at vtune = 0 (Hz) | at most 10 | 0.33 | 0.27 | 0.78 | met |
 | f0 at vtune = 0.9 V (kHz) | at least 10 | 29.3 | 23.1 | 35.1 | met |
-| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 0.975 to 0.983 | 0.977 to 0.985 | 0.973 to 0.981 | met |
-| VDD rejection at 1 kHz (dB) | at least 40 | 59.9 | 60.0 | 59.0 | met |
-| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.39 | 0.38 | 0.71 | met |
-| input noise, 1 Hz to 1 kHz (uV) | at most 150 | 43.4 | 40.6 | 47.6 | met |
-| lp offset, mean and 3 sigma (mV) | -20 to 20 | -6.7 to 6.7 | | | met |
+| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 0.999 to 1.008 | 1.000 to 1.010 | 0.997 to 1.005 | met |
+| VDD rejection at 1 kHz (dB) | at least 40 | 59.5 | 59.7 | 58.7 | met |
+| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.39 | 0.38 | 0.72 | met |
+| input noise, 1 Hz to 1 kHz (uV) | at most 150 | 43.1 | 40.3 | 47.3 | met |
+| lp offset, mean and 3 sigma (mV) | -20 to 20 | -7.1 to 7.5 | | | met |
+| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.954 to 1.048 | | | met |
 | supply power (uW) | at most 300 | 186 | | | met |
-| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.21, -0.30, -0.83 | 0.03, -0.26, -0.64 | 0.21, -0.33, -0.94 | met |
-| phase margin, four loops (deg) | at least 60 | 68.8 | 69.1 | 67.3 | met |
+| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.42, -0.10, -0.61 | 0.22, -0.05, -0.39 | 0.42, -0.12, -0.73 | met |
+| least phase margin of the four loops (deg) | at least 60 | 68.8 | 69.1 | 67.3 | met |
 | model against transistors, f0 (%) | at most 5 | | | | not built |
 | VDD rejection at 100 kHz (dB), stretch | at least 30 | 28.2 | 27.8 | 28.4 | missed |
 | f0 at vtune = 0 (Hz), stretch | at most 1 | 0.33 | 0.27 | 0.78 | met |
