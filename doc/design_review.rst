@@ -95,4 +95,5 @@ pending list of the sign-off configuration.
      - A complementary dummy pfet (always off, p+ on the gate, n-well on
        vqfg) puts an equal junction in anti-parallel, so the gate leak is
        odd in (gate - vqfg) and a symmetric swing gives no mean current.
-     - pending (rectification); the dummy leaves +12.4 mV at ss_cold
+     - row rectification (bench rectify): met at tt and ff_hot, pending at
+       ss_cold (f0 -19.8 %)

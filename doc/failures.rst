@@ -68,15 +68,29 @@ lowers its leakage.
 1.8 Gate drift under a sustained tone
 -------------------------------------
 
-After release, a sustained signal is rectified by the switch's n+/p-well
-junction, which conducts when the gate dips below vqfg. For a 70 mV peak at
-the gate the mean gate rises by 27 to 34 mV, computed from a DC sweep of the
-gate leak with gmin at 1e-18 S. A complementary dummy pfet (always off, p+
-on the gate, n-well on vqfg) now puts an equal junction in anti-parallel.
-At the 1 kHz bias the shift becomes +1.4 mV at tt, +12.4 mV at ss_cold and
--1.3 mV at ff_hot. Below about vqfg = 0.2 V the switch's channel leak
-dominates and rectifies the same way, which the dummy cannot balance. This
-case is still open.
+After release, a sustained signal is rectified by the leak onto each QFG
+gate. The precharge switch's n+/p-well junction and its channel both
+conduct far more when the gate dips below vqfg than when it rises above it,
+so over minutes to hours the gate settles higher and f0 falls. The rectify
+bench finds the settled shift of each gate from its swing in the whole
+filter (100 mV peak at f0 = 1 kHz) and from a sweep of the gate leak with
+gmin at 1e-18 S. Three attempts are recorded:
+
+1. A complementary dummy pfet (always off, p+ on the gate, n-well on vqfg)
+   puts a junction of the opposite sense in parallel. Without it the mean
+   gate shift for a 70 mV peak is +27 to +34 mV. With it the rectify bench
+   gives f0 -2.0 % at tt and +1.7 % at ff_hot, but -19.8 % at ss_cold, where
+   vqfg is 0.19 V at 1 kHz and the switch's channel leak (not its junction)
+   dominates. The dummy is kept.
+2. A mirror-image nfet with its p-well on the gate did no better at low
+   vqfg, and adds a p-well to deep n-well junction on the gate.
+3. A thick-oxide switch (nfet_g5v0d10v5) leaks more, not less, at this
+   bias: 408 fA against 53 fA at 120 mV below vqfg (tt, vqfg = 0.2 V), which
+   leaves a 22 mV shift.
+
+A leak that is odd in (gate - vqfg) and tracks the switch's channel over
+vqfg and temperature would need its own bias loop. The row stays pending at
+ss_cold.
 
 1.9 f0 moves at release and with level
 --------------------------------------
@@ -84,13 +98,14 @@ case is still open.
 The AC search for vtune sees the gates at vqfg. After release the switch's
 charge leaves them about 1 mV low, which raises f0 by about 3 %. The QFG
 resistor's large-signal resistance also falls with swing: against a 2 mV
-peak, by 3 % at 20 mV, 5.5 % at 40 mV and 10 % at 100 mV (qfg_swing at tt,
-gates released). Four times the averaging capacitance left this unchanged,
-so it comes from the units themselves in the kit's model, not from the
-gate's own capacitance. In the function bench the two raise f0 by about 6 %
-over the AC search, so HP reads about 1 dB below LP at 1 kHz. Before Q was
-centred (1.11) HP read -0.94 dB at ff_hot against the -1 dB limit. The
-release step and the level dependence are not mended.
+peak, by 3 % at 20 mV, 5.3 % at 40 mV and 10 % at 100 mV (the qfg_swing deck
+at tt with its amplitude changed, gates released). Four times the averaging
+capacitance left this unchanged, so it comes from the units themselves in
+the kit's model, not from the gate's own capacitance. In the function bench
+the two raise f0 by about 6 % over the AC search, so HP reads about 1 dB
+below LP at 1 kHz. Before Q was centred (1.11) HP read -0.94 dB at ff_hot
+against the -1 dB limit. The release step and the level dependence are not
+mended.
 
 1.10 vqfg creeps at vtune = 0
 -----------------------------
