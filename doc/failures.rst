@@ -88,9 +88,13 @@ gmin at 1e-18 S. Three attempts are recorded:
    bias: 408 fA against 53 fA at 120 mV below vqfg (tt, vqfg = 0.2 V), which
    leaves a 22 mV shift.
 
-A leak that is odd in (gate - vqfg) and tracks the switch's channel over
-vqfg and temperature would need its own bias loop. The row stays pending at
-ss_cold.
+Two further trials did not close it. A stack of two switches cut the shift
+at ss_cold only from 13.1 to 10.5 mV, because at 0.19 V the n+/p-well
+junction still outweighs the dummy's p+/n-well junction fourfold at 0 C
+while the two balance at 27 C and 70 C. Widening the dummy to 2.9 um brings
+ss_cold to +4.5 mV but moves ff_hot to -9.6 mV. A leak that is odd in
+(gate - vqfg) over vqfg and temperature would need its own bias loop. The
+row stays pending at ss_cold.
 
 1.9 f0 moves at release and with level
 --------------------------------------

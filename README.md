@@ -15,15 +15,17 @@ The summing amplifier and the two integrators form the state-variable loop.
 The integrators and their QFG resistors are the core (khn_core).
 
 ```
-                       r_fb 200k
-          +-------------/\/\/------------+
-  vin -r_in 200k-+                       |
-  lp  -r_lp 200k-+- sn --(-)             |      khn_core
-                           A_sum ---- hp +--QFG_1-- x1 --(-) A_int1 --+-- bp
-  bp  -r_bp 600k-+- sp --(+)                        +--C_int 5 pF----+
-  vcm -r_cm 300k-+                                                    |
-                                      bp --QFG_2-- x2 --(-) A_int2 --+-- lp
-                                                    +--C_int 5 pF----+
+  Summer                               Integrators (khn_core)
+
+  vin --r_in 200k--+                   hp --QFG_1--+-- x1 --(-)
+  hp  --r_fb 200k--+-- sn --(-)                    |          A_int1 --+-- bp
+  lp  --r_lp 200k--+          A_sum --- hp         +--C_int 5 pF-------+
+                                                        vcm --(+)
+  bp  --r_bp 623k--+-- sp --(+)
+  vcm --r_cm 300k--+                   bp --QFG_2--+-- x2 --(-)
+                                                   |          A_int2 --+-- lp
+                                                   +--C_int 5 pF-------+
+                                                        vcm --(+)
 
   vref  --> cm_buffer      --> vcm    every (+) input, r_cm, tuning replica
   vtune --> tune_generator --> vqfg   QFG gates through the precharge switches
@@ -46,13 +48,23 @@ Offset and Q under mismatch are 30 fixed-seed samples at tt.
 | lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.39 | 0.38 | 0.72 | met |
 | input noise, 1 Hz to 1 kHz (uV) | at most 150 | 43.1 | 40.3 | 47.3 | met |
 | lp offset, mean and 3 sigma (mV) | -20 to 20 | -7.1 to 7.5 | | | met |
-| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.954 to 1.048 | | | met |
 | supply power (uW) | at most 300 | 186 | | | met |
 | LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.42, -0.10, -0.61 | 0.22, -0.05, -0.39 | 0.42, -0.12, -0.73 | met |
 | least phase margin of the four loops (deg) | at least 60 | 68.8 | 69.1 | 67.3 | met |
 | model against transistors, f0 (%) | at most 5 | | | | not built |
 | VDD rejection at 100 kHz (dB), stretch | at least 30 | 28.2 | 27.8 | 28.4 | missed |
 | f0 at vtune = 0 (Hz), stretch | at most 1 | 0.33 | 0.27 | 0.78 | met |
+
+The project adds rows of its own for the cases that the design review found.
+They come from the same run.
+
+| Project row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.954 to 1.048 | | | met |
+| QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.33, 0.17 | 1.03, 0.34 | 1.57, 0.78 | met |
+| QFG gates against vqfg before release (mV) | -5 to 5 | within 0.002 | within 0.002 | within 0.002 | met |
+| cm_buffer output impedance, 1 and 10 kHz (kOhm) | at most 5 | 3.83 | 3.64 | 4.17 | met |
+| f0 once the gates settle under a 100 mV tone (%) | -5 to 5 | -2.0 | -19.8 | +1.7 | missed at ss_cold |
 
 The f0 figures at vtune = 0 are bounded by ngspice's gmin (1e-12 S across
 every junction), so they are upper bounds. The open items are listed in
