@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS    := miller_ota qfg_resistor tune_generator cm_buffer bias_mirror
-BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -39,6 +39,7 @@ $(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buff
 
 sim: netlist
 	signoff sim signoff/khn.toml $(BENCHES) --corner tt
+	@cat "$$(ls -td build/signoff/khn.sim.function+*/spec | head -n 1)/table.md"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -11,37 +11,12 @@
 #
 #   tclsh scripts/loop_gain.tcl [DIR] [NAME ...]     (DIR defaults to $SIGNOFF_DIR)
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval loop_gain {}
 
 proc loop_gain::read_loop {path} {
-    if {![file readable $path]} {
-        error "no loop gain file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set points {}
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != 3} {
-            error "$path: expected frequency, real and imaginary: $line"
-        }
-        foreach word $words {
-            if {![regexp $number $word]} {
-                error "$path: not a number: $word"
-            }
-        }
-        lappend points $words
-    }
-    if {[llength $points] < 2} {
-        error "$path: fewer than two points"
-    }
-    return $points
+    return [table::read_columns $path 3]
 }
 
 # Phase margin and crossover of a list of {frequency real imaginary}

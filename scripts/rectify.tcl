@@ -17,42 +17,16 @@
 # SIGNOFF_DIR and prints rect_shift_mv (six gates), rect_beta_per_mv and
 # rect_f0_shift_pct.
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval rectify {}
 
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
 
-# Rows of numbers, exactly columns wide, from a wrdata file
 proc rectify::read_columns {path columns} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set rows {}
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] != $columns} {
-            error "$path: expected $columns columns: $line"
-        }
-        foreach word $words {
-            if {![regexp $number $word]} {
-                error "$path: not a number: $word"
-            }
-        }
-        lappend rows $words
-    }
-    if {[llength $rows] < 2} {
-        error "$path: fewer than two rows"
-    }
-    return $rows
+    return [table::read_columns $path $columns]
 }
 
 # ------------------------------------------------------------------------------

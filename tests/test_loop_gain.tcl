@@ -76,11 +76,11 @@ test still_high {a loop gain above 1 at the last point fails} -body {
 
 test missing_file {a missing file fails} -body {
     loop_gain::read_loop [file join $root tests cases no_such_loop.txt]
-} -returnCodes error -match glob -result {*no loop gain file*}
+} -returnCodes error -match glob -result {*no file*}
 
 test garbled_columns {a short line fails} -body {
     loop_gain::read_loop [file join $root tests cases loop_garbled.txt]
-} -returnCodes error -match glob -result {*expected frequency*}
+} -returnCodes error -match glob -result {*expected 3 columns*}
 
 test garbled_number {a word that is no number fails} -body {
     loop_gain::read_loop [file join $root tests cases loop_text.txt]

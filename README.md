@@ -88,6 +88,8 @@ everything that failed is on the pending list.
 
 ## 4 Repository
 
+The project is laid out by view, one block a file.
+
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics: miller_ota, qfg_resistor, tune_generator, cm_buffer, bias_mirror |
