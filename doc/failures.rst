@@ -128,3 +128,15 @@ With r_bp = 600 kOhm and r_cm = 300 kOhm, Q read 0.973 to 0.985 at all three
 corners, from the C_a feedthrough across each QFG resistor and the buffer's
 output impedance. A 22.7 kOhm trim piece in r_bp centres Q at 0.997 to
 1.010 and lifts the function bench's worst gain from -0.94 dB to -0.73 dB.
+
+1.12 miller_ota against its budget
+----------------------------------
+
+Block runs of miller_ota alone, outside the sign-off configuration, give a
+random offset sigma of 0.66 mV over 100 fixed seeds at tt, against the
+0.5 mV of the offset budget, because the pfet_01v8_lvt load (1.4) adds about
+0.45 mV to the input pair's 0.47 mV. A longer load lowers it slowly and costs
+the summer's phase margin at ff_hot. With the 200 kOhm summing load its DC
+gain is 74 to 76 dB, short of the 80 dB aimed at. Neither is a row: the
+offset row is met with a 3-sigma figure of 7.5 mV against 20 mV, and Q and
+the gains at f0 are met at every corner.
