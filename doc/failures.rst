@@ -79,9 +79,10 @@ gmin at 1e-18 S. Three attempts are recorded:
 1. A complementary dummy pfet (always off, p+ on the gate, n-well on vqfg)
    puts a junction of the opposite sense in parallel. Without it the mean
    gate shift for a 70 mV peak is +27 to +34 mV. With it the rectify bench
-   gives f0 -2.0 % at tt and +1.7 % at ff_hot, but -19.8 % at ss_cold, where
-   vqfg is 0.19 V at 1 kHz and the switch's channel leak (not its junction)
-   dominates. The dummy is kept.
+   gives f0 -2.0 % at tt and +1.7 % at ff_hot, but -19.8 % at ss_cold. The
+   two junctions do not track over temperature, and below about
+   vqfg = 0.2 V the switch's channel leak adds to its junction. The dummy is
+   kept.
 2. A mirror-image nfet with its p-well on the gate did no better at low
    vqfg, and adds a p-well to deep n-well junction on the gate.
 3. A thick-oxide switch (nfet_g5v0d10v5) leaks more, not less, at this
@@ -89,8 +90,8 @@ gmin at 1e-18 S. Three attempts are recorded:
    leaves a 22 mV shift.
 
 Two further trials did not close it. A stack of two switches cut the shift
-at ss_cold only from 13.1 to 10.5 mV, because at 0.19 V the n+/p-well
-junction still outweighs the dummy's p+/n-well junction fourfold at 0 C
+at ss_cold only from 13.1 to 10.5 mV, because at vqfg = 0.19 V the n+/p-well
+junction still outweighs the dummy's p+/n-well junction fourfold at 0 C,
 while the two balance at 27 C and 70 C. Widening the dummy to 2.9 um brings
 ss_cold to +4.5 mV but moves ff_hot to -9.6 mV. A leak that is odd in
 (gate - vqfg) over vqfg and temperature would need its own bias loop. The
