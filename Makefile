@@ -14,6 +14,7 @@ CROSSING_BENCHES := tune function stability qfg_swing cm_zout precharge
 CROSSING_CORNERS := ff_hot_low,ss_cold_low_passives,ff_hot_high_passives
 
 .PHONY: all netlist sim test check crossings clean
+.DELETE_ON_ERROR:
 
 all: netlist
 

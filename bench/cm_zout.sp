@@ -17,10 +17,10 @@ xbias  vdd    0      ibias  ib_sum ib_int1 ib_int2 ib ib_tune bias_mirror
 * ------------------------------------------------------------------------------
 * Buffer and its load
 * ------------------------------------------------------------------------------
-* The 300 kOhm and 600 kOhm divider legs return to bp, which rests at vref.
+* The 300 kOhm and 623 kOhm divider legs return to bp, which rests at vref.
 x1     vdd    0      vref   vcm   ib    cm_buffer
 cload  vcm    0      1p
-rdiv   vcm    vsrc   900k
+rdiv   vcm    vsrc   923k
 itest  0      vcm    dc 0   ac 0
 
 .control

@@ -7,8 +7,6 @@
 
 .control
 tran 0.5u 400u 0 0.5u
-let before = 299u
-let after  = 400u
 
 let gate_1_1 = v(xdut.xcore.xr1.g1) - v(xdut.vqfg)
 let gate_1_2 = v(xdut.xcore.xr1.g2) - v(xdut.vqfg)

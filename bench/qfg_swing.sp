@@ -66,6 +66,12 @@ let qfg_r_mohm = (v(a)[1] - v(a)[0]) / (i(vground)[1] - i(vground)[0]) / 1e6
 let qfg_vqfg_v = middle
 print qfg_vqfg_v qfg_r_mohm
 
+* A search that did not reach 32 MOhm must stop the run, not judge another bias.
+if abs(qfg_r_mohm / target - 1) > 0.01
+  echo qfg_swing: the bias search ended at $&qfg_r_mohm MOhm, run void
+  quit 1
+end
+
 *===============================================================================
 * Sine after release, harmonics over the last period
 *===============================================================================
@@ -83,6 +89,7 @@ end
 
 let qfg_hd2_pct = 100*harmonics[1][2]/fundamental
 let qfg_hd3_pct = 100*harmonics[1][3]/fundamental
+* large-signal resistance for the 0.1 V peak of the amplitude parameter
 let qfg_r_large_mohm = 0.1/fundamental/1e6
 print qfg_hd2_pct qfg_hd3_pct qfg_r_large_mohm
 .endc

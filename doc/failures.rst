@@ -6,7 +6,10 @@ KHN Filter Design Failures
 ========
 
 Each design failure met on the way is kept here with its cause and its fix,
-in the order in which it was met.
+in the order in which it was met. Every figure here is from the schematic,
+none from a model or an extracted layout. Each names its run: a bench of
+the sign-off configuration, or a block run of one cell in a deck outside
+it.
 
 1.1 bias_mirror diode on a dangling net
 ---------------------------------------
@@ -27,8 +30,9 @@ model". The source is now vpre.
 ------------------------------------------------------------
 
 The buffer's loop is closed inside its cell, and its loop gain was first
-taken as H / (1 - H) from vref to vcm. This read 80 degrees where double
-injection at the gate of the inverting input reads 69, because the input
+taken as H / (1 - H) from vref to vcm. In block runs of cm_buffer at tt
+this read 80 degrees where double injection at the gate of the inverting
+input reads 69, because the input
 pair's capacitances carry vref forward to the output near crossover. The
 stability bench now breaks that gate in a copy of the netlist generated
 from the schematic and closes it through a Tian probe.
@@ -39,14 +43,15 @@ from the schematic and closes it through a Tian probe.
 With pfet_01v8 loads the mirror's Vsg was about 1.2 V at ss_cold, leaving
 0.2 V across the input pair. Its gate-drain capacitance grew and coupled the
 diode node, which follows VDD, into the integrator's summing node. The
-integrator's VDD-to-output gain at 1 kHz was -48 dB. The three PMOS devices
-are now pfet_01v8_lvt, which gives -61 dB at the cost of some offset.
+integrator's VDD-to-output gain at 1 kHz was -48 dB (block run of
+miller_ota as an integrator at ss_cold). The three PMOS devices are now
+pfet_01v8_lvt, which gives -61 dB at the cost of some offset.
 
 1.5 QFG swing sweep at a fixed bias
 -----------------------------------
 
-With vqfg fixed at the tt value for 1 kHz, the resistor at ss_cold was
-296 MOhm instead of 32 MOhm and HD3 read 2.06 %. The bench now finds vqfg for
+With vqfg fixed at the tt value for 1 kHz, the qfg_swing bench at ss_cold
+found the resistor at 296 MOhm instead of 32 MOhm and HD3 read 2.06 %. The bench now finds vqfg for
 32 MOhm at each corner. Trapezoidal integration also left ringing in the
 source currents that raised HD3 from 1.3 % to 2.3 %, so the bench uses Gear
 integration.
@@ -61,8 +66,9 @@ L = 20 um devices in series.
 1.7 Precharge switch length
 ---------------------------
 
-With L = 1 um the switch shifted the gates by -2.4 mV at release, which puts
-R about 7 % low. L = 0.5 um gives -0.8 to -1.3 mV. A longer switch barely
+In block runs of qfg_resistor at tt, with L = 1 um the switch shifted the
+gates by -2.4 mV at release, which puts R about 7 % low. L = 0.5 um gives
+-0.8 to -1.3 mV over the three corners. A longer switch barely
 lowers its leakage.
 
 1.8 Gate drift under a sustained tone
@@ -78,7 +84,8 @@ gmin at 1e-18 S. Three attempts are recorded:
 
 1. A complementary dummy pfet (always off, p+ on the gate, n-well on vqfg)
    puts a junction of the opposite sense in parallel. Without it the mean
-   gate shift for a 70 mV peak is +27 to +34 mV. With it the rectify bench
+   gate shift for a 70 mV peak is +27 to +34 mV (leak sweep of the switch
+   alone at the three corners, at the 1 kHz bias). With it the rectify bench
    gives f0 -2.0 % at tt and +1.7 % at ff_hot, but -19.8 % at ss_cold. The
    two junctions do not track over temperature, and below about
    vqfg = 0.2 V the switch's channel leak adds to its junction. The dummy is
@@ -86,10 +93,11 @@ gmin at 1e-18 S. Three attempts are recorded:
 2. A mirror-image nfet with its p-well on the gate did no better at low
    vqfg, and adds a p-well to deep n-well junction on the gate.
 3. A thick-oxide switch (nfet_g5v0d10v5) leaks more, not less, at this
-   bias: 408 fA against 53 fA at 120 mV below vqfg (tt, vqfg = 0.2 V), which
-   leaves a 22 mV shift.
+   bias: 408 fA against 53 fA at 120 mV below vqfg (leak sweep at tt,
+   vqfg = 0.2 V), which leaves a 22 mV shift.
 
-Two further trials did not close it. A stack of two switches cut the shift
+Two further trials, leak sweeps with a 70 mV peak, did not close it. A
+stack of two switches cut the shift
 at ss_cold only from 13.1 to 10.5 mV, because at vqfg = 0.19 V the n+/p-well
 junction still outweighs the dummy's p+/n-well junction fourfold at 0 C,
 while the two balance at 27 C and 70 C. Widening the dummy to 2.9 um brings
@@ -101,34 +109,36 @@ row stays pending at ss_cold.
 --------------------------------------
 
 The AC search for vtune sees the gates at vqfg. After release the switch's
-charge leaves them about 1 mV low, which raises f0 by about 3 %. The QFG
-resistor's large-signal resistance also falls with swing: against a 2 mV
-peak, by 3 % at 20 mV, 5.3 % at 40 mV and 10 % at 100 mV (the qfg_swing deck
-at tt with its amplitude changed, gates released). Four times the averaging
-capacitance left this unchanged, so it comes from the units themselves in
-the kit's model, not from the gate's own capacitance. In the function bench
-the two raise f0 by about 6 % over the AC search, so HP reads about 1 dB
-below LP at 1 kHz. Before Q was centred (1.11) HP read -0.94 dB at ff_hot
-against the -1 dB limit. The release step and the level dependence are not
-mended.
+charge leaves them about 1 mV low, which raises f0 by about 3 % (copies of
+the function deck at tt with the gates probed and the release and tone
+varied). The QFG resistor's large-signal resistance also falls with swing:
+against a 2 mV peak, by 3 % at 20 mV, 5.3 % at 40 mV and 10 % at 100 mV (the
+qfg_swing deck at tt with its amplitude changed, gates released). Four times
+the averaging capacitance left this unchanged, so it comes from the units
+themselves in the kit's model, not from the gate's own capacitance. In the
+function bench the two raise f0 by about 6 % over the AC search, so HP reads
+about 1 dB below LP at 1 kHz. Before Q was centred (1.11) HP read -0.94 dB
+at ff_hot against the -1 dB limit. The release step and the level dependence
+are not mended.
 
 1.10 vqfg creeps at vtune = 0
 -----------------------------
 
 At vtune = 0 the tuning generator's loop runs on picoamperes, so vqfg is
-still rising tens of milliseconds after the supply ramp (12 mV in the
-100 us after release at tt). The gates hold whatever vqfg was at release.
-The precharge bench judges the gates just before release and prints the
-drift. At the low end of the range precharge must stay high until vqfg has
-settled.
+still rising tens of milliseconds after the supply ramp (12 mV in the 100 us
+after release, precharge bench at tt). The gates hold whatever vqfg was at
+release. The precharge bench judges the gates just before release and prints
+the drift. At the low end of the range precharge must stay high until vqfg
+has settled.
 
 1.11 Q 2.5 % low at every corner
 --------------------------------
 
 With r_bp = 600 kOhm and r_cm = 300 kOhm, Q read 0.973 to 0.985 at all three
-corners, from the C_a feedthrough across each QFG resistor and the buffer's
-output impedance. A 22.7 kOhm trim piece in r_bp centres Q at 0.997 to
-1.010 and lifts the function bench's worst gain from -0.94 dB to -0.73 dB.
+corners in signoff run, from the C_a feedthrough across each QFG resistor
+and the buffer's output impedance. A 22.7 kOhm trim piece in r_bp centres Q
+at 0.997 to 1.010 and lifts the function bench's worst gain from -0.94 dB to
+-0.73 dB.
 
 1.12 miller_ota against its budget
 ----------------------------------
