@@ -8,21 +8,25 @@ CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LVS_NETS := $(CELLS:%=build/lvs/%.spice)
+DRAWN    := qfg_resistor miller_ota khn_core
+GDS      := $(DRAWN:%=build/gds/%.gds)
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PROBED   := build/stability/khn_probed.spice
 
 CROSSING_BENCHES := tune function stability qfg_swing cm_zout precharge
 CROSSING_CORNERS := ff_hot_low,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: all netlist sim test check crossings clean
+.PHONY: all netlist layout sim test check crossings clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLISTS) $(PROBED)
+netlist: $(NETLISTS) $(LVS_NETS) $(PROBED)
 
 # xschem needs a .xschem folder in HOME, and parallel runs need undo in memory
 build/netlist/%.spice: xschem/%.sch
@@ -30,9 +34,31 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice scripts/probe_netlist.tcl
+# LVS set: the same leaves with every lvs_ignore=open wire load left out
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/lvs $<
+	@test -s $@ || { echo "xschem wrote no LVS netlist for $<"; exit 1; }
+
+$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/tune_generator.spice scripts/probe_netlist.tcl
 	@mkdir -p build/stability
-	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice $@
+	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/tune_generator.spice $@
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Each drawn cell is a Magic script that writes build/gds/CELL.gds. The core
+# reads the GDS of the cells that it places.
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.magic.log 2>&1 \
+	    || { tail -n 30 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $<"; tail -n 30 build/gds/$*.magic.log; exit 1; }
+
+build/gds/khn_core.gds: build/gds/qfg_resistor.gds build/gds/miller_ota.gds
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at typical

@@ -4,7 +4,10 @@
 * falls at 300 us with vin at vref, at vtune = 0 and at 0.9 V. Every gate is
 * compared with vqfg just before release. At vtune = 0 the tuning generator
 * runs on picoamperes and vqfg is still creeping at release, which the bench
-* prints as vqfg_drift_mv.
+* prints as vqfg_drift_mv. The loop is far from settled there (f0 below
+* 1 Hz), so the gates' move after release is printed as release_move_low_mv
+* and not judged. At 0.9 V the loop has settled and each gate's step at
+* release is the switch's charge less that of its dummy.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
@@ -19,11 +22,13 @@ vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 300u {vdd} 300.001u 0)
 
 .control
 alter vtune_src dc = 0
+set step_name = release_move_low_mv
 .endc
 .include precharge_gates.inc
 
 .control
 alter vtune_src dc = 0.9
+set step_name = release_step_mv
 .endc
 .include precharge_gates.inc
 

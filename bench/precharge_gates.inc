@@ -1,9 +1,10 @@
 * ==============================================================================
 * precharge_gates.inc   Each QFG gate less vqfg at the end of precharge
 * ==============================================================================
-* gate_error_mv is taken 1 us before release. release_step_mv is each gate's
-* step from then to 100 us after release (switch charge injection), and
-* vqfg_drift_mv is vqfg's own move over the same time.
+* Expects the variable step_name. gate_error_mv is taken 1 us before
+* release. step_name is each gate's step from then to 10 us after release
+* (switch charge injection), and vqfg_drift_mv is vqfg's own move over the
+* same time.
 
 .control
 tran 0.5u 400u 0 0.5u
@@ -20,12 +21,20 @@ meas tran error_1_3 find gate_1_3 at=299u
 meas tran error_2_1 find gate_2_1 at=299u
 meas tran error_2_2 find gate_2_2 at=299u
 meas tran error_2_3 find gate_2_3 at=299u
-meas tran step_1_1 find v(xdut.xcore.xr1.g1) at=400u
-meas tran step_1_3 find v(xdut.xcore.xr1.g3) at=400u
 meas tran held_1_1 find v(xdut.xcore.xr1.g1) at=299u
+meas tran held_1_2 find v(xdut.xcore.xr1.g2) at=299u
 meas tran held_1_3 find v(xdut.xcore.xr1.g3) at=299u
+meas tran held_2_1 find v(xdut.xcore.xr2.g1) at=299u
+meas tran held_2_2 find v(xdut.xcore.xr2.g2) at=299u
+meas tran held_2_3 find v(xdut.xcore.xr2.g3) at=299u
+meas tran step_1_1 find v(xdut.xcore.xr1.g1) at=310u
+meas tran step_1_2 find v(xdut.xcore.xr1.g2) at=310u
+meas tran step_1_3 find v(xdut.xcore.xr1.g3) at=310u
+meas tran step_2_1 find v(xdut.xcore.xr2.g1) at=310u
+meas tran step_2_2 find v(xdut.xcore.xr2.g2) at=310u
+meas tran step_2_3 find v(xdut.xcore.xr2.g3) at=310u
 meas tran vqfg_before find v(xdut.vqfg) at=299u
-meas tran vqfg_after  find v(xdut.vqfg) at=400u
+meas tran vqfg_after  find v(xdut.vqfg) at=310u
 
 let gate_error_mv = error_1_1 * 1e3
 echo gate_error_mv = $&gate_error_mv
@@ -41,9 +50,17 @@ let gate_error_mv = error_2_3 * 1e3
 echo gate_error_mv = $&gate_error_mv
 
 let release_step_mv = (step_1_1 - held_1_1) * 1e3
-echo release_step_mv = $&release_step_mv
+echo $step_name = $&release_step_mv
+let release_step_mv = (step_1_2 - held_1_2) * 1e3
+echo $step_name = $&release_step_mv
 let release_step_mv = (step_1_3 - held_1_3) * 1e3
-echo release_step_mv = $&release_step_mv
+echo $step_name = $&release_step_mv
+let release_step_mv = (step_2_1 - held_2_1) * 1e3
+echo $step_name = $&release_step_mv
+let release_step_mv = (step_2_2 - held_2_2) * 1e3
+echo $step_name = $&release_step_mv
+let release_step_mv = (step_2_3 - held_2_3) * 1e3
+echo $step_name = $&release_step_mv
 let vqfg_drift_mv = (vqfg_after - vqfg_before) * 1e3
 echo vqfg_drift_mv = $&vqfg_drift_mv
 destroy all

@@ -111,8 +111,9 @@ proc rectify::zero_mean_shift {table swing} {
         if {$voltage < $lowest} { set lowest $voltage }
         if {$voltage > $highest} { set highest $voltage }
     }
-    set low [expr {[lindex $table 0 0] - $lowest}]
-    set high [expr {[lindex $table end 0] - $highest}]
+    # a hair inside the table, so rounding never lands a point past its ends
+    set low [expr {[lindex $table 0 0] - $lowest + 1e-9}]
+    set high [expr {[lindex $table end 0] - $highest - 1e-9}]
     if {$low >= $high} {
         error "the swing is wider than the leak sweep"
     }
@@ -156,7 +157,24 @@ proc rectify::f0_ratio {shifts_1 shifts_2 beta} {
 # Decks
 # ------------------------------------------------------------------------------
 
-proc rectify::run_deck {folder name text} {
+# Errors in an ngspice log. With strict set, a DC point that did not
+# converge also fails, because ngspice keeps such a point with a garbage value.
+proc rectify::check_log {name log strict} {
+    foreach line [split $log "\n"] {
+        # the vtune search expects its measure to miss while f0 is off the sweep
+        if {[regexp {measure\s+f0_search\M} $line]} {
+            continue
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} $line]} {
+            error "ngspice: $name: [string trim $line]"
+        }
+        if {$strict && [regexp {source stepping failed|gmin stepping failed} $line]} {
+            error "ngspice: $name: a sweep point did not converge: [string trim $line]"
+        }
+    }
+}
+
+proc rectify::run_deck {folder name text {strict 0}} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $text
@@ -171,15 +189,7 @@ proc rectify::run_deck {folder name text} {
     set channel [open [file join $folder $name.log]]
     set log [read $channel]
     close $channel
-    foreach line [split $log "\n"] {
-        # the vtune search expects its measure to miss while f0 is off the sweep
-        if {[regexp {measure\s+f0_search\M} $line]} {
-            continue
-        }
-        if {[regexp {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} $line]} {
-            error "ngspice: $name: [string trim $line]"
-        }
-    }
+    check_log $name $log $strict
     return $log
 }
 
@@ -280,8 +290,9 @@ vg2   g2   0 @VQFG@
 vg3   g3   0 @VQFG@
 x1 a b vqfg pre vdd 0 g1 g2 g3 qfg_resistor_gates
 
-* gmin far below the junction and channel leak of the gate
-.option gmin=1e-18 abstol=1e-18
+* gmin far below the junction and channel leak of the gate. At that gmin a
+* sweep point can fail to converge in the default 50 iterations.
+.option gmin=1e-18 abstol=1e-18 itl1=500 itl2=500
 
 .control
 dc vg1 @LOW@ @HIGH@ 0.001
@@ -301,7 +312,7 @@ let r_raised = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
 print r_raised > r_raised.txt
 .endc
 .end
-}]
+}] 1
 
     # 3: shifts and f0
     set table {}

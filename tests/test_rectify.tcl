@@ -91,6 +91,41 @@ test no_root {a leak of one sign everywhere fails} -body {
     rectify::zero_mean_shift $table [sine 0.07]
 } -returnCodes error -match glob -result {*does not change sign*}
 
+# The bracket's ends put the swing's lowest point on the table's first
+# voltage. For these two values rounding lands it just below, which must not
+# read as outside the sweep.
+test table_edges {a swing that reaches the table's ends by rounding} -body {
+    set first -0.2000411
+    set lowest -0.052640000000000006
+    set table {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set voltage [expr {$first - 2.0 * $first * $step / 1000.0}]
+        lappend table [list $voltage [odd_pair $voltage]]
+    }
+    lset table end 0 [expr {-$first}]
+    set swing [list [list 0 [expr {-$lowest}]] [list 0.5e-3 $lowest] [list 1e-3 [expr {-$lowest}]]]
+    set shift [rectify::zero_mean_shift $table $swing]
+    expr {abs($shift) < 1e-4}
+} -result 1
+
+test log_unconverged {a DC point that did not converge fails a strict deck} -body {
+    set channel [open [file join $::root tests cases leak_unconverged.log]]
+    set log [read $channel]
+    close $channel
+    rectify::check_log leak $log 1
+} -returnCodes error -match glob -result {*did not converge*}
+
+test log_unconverged_loose {the same log passes where the deck is not strict} -body {
+    set channel [open [file join $::root tests cases leak_unconverged.log]]
+    set log [read $channel]
+    close $channel
+    rectify::check_log filter $log 0
+} -result {}
+
+test log_error {an ngspice error fails either way} -body {
+    rectify::check_log leak "Error: unknown subckt: xq\n" 0
+} -returnCodes error -match glob -result {*unknown subckt*}
+
 # f0 from the shifts: a 10 mV rise on every gate of both resistors with
 # beta = 30 / V lowers f0 by exp(-0.3)
 test f0_all_gates {every gate raised by 10 mV} -body {

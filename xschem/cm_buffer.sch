@@ -133,43 +133,43 @@ C {lab_pin.sym} -500 220 0 0 {name=l73 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -500 280 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {5 pF on vcm: dominant pole
 loop crossover near 6 MHz} -460 290 0 0 0.2 0.2 {}
-C {capa.sym} -200 250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -200 220 0 0 {name=l75 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -200 280 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {estimated wire load} -160 290 0 0 0.2 0.2 {}
-C {capa.sym} 100 250 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 100 250 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 100 220 0 0 {name=l77 sig_type=std_logic lab=f1}
 C {lab_pin.sym} 100 280 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {capa.sym} 400 250 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 250 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 220 0 0 {name=l79 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 400 280 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {capa.sym} 700 250 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 250 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 220 0 0 {name=l81 sig_type=std_logic lab=mir}
 C {lab_pin.sym} 700 280 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 250 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 250 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 220 0 0 {name=l83 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 1000 280 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {capa.sym} -500 500 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -500 500 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 470 0 0 {name=l85 sig_type=std_logic lab=sb}
 C {lab_pin.sym} -500 530 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {capa.sym} -200 500 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 500 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -200 470 0 0 {name=l87 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -200 530 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {capa.sym} 100 500 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 100 500 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 100 470 0 0 {name=l89 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 100 530 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {capa.sym} 400 500 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 500 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 470 0 0 {name=l91 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 400 530 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {capa.sym} 700 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 470 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 530 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 500 0 0 {name=CW11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 500 0 0 {name=CW11 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 470 0 0 {name=l95 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1000 530 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {capa.sym} -500 750 0 0 {name=CW12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -500 750 0 0 {name=CW12 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 720 0 0 {name=l97 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -500 780 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {capa.sym} -200 750 0 0 {name=CW13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 750 0 0 {name=CW13 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -200 720 0 0 {name=l99 sig_type=std_logic lab=ib}
 C {lab_pin.sym} -200 780 0 0 {name=l100 sig_type=std_logic lab=vss}

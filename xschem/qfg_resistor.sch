@@ -30,29 +30,29 @@ C {lab_pin.sym} 80 -500 0 0 {name=l10 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 120 -530 0 0 {name=l11 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 120 -500 0 0 {name=l12 sig_type=std_logic lab=n2}
 T {unit 3, one size as MP1} 140 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CA1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -500 0 0 {name=CA1 model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -470 0 0 {name=l14 sig_type=std_logic lab=a}
 T {a-side weight 1 - n/2, the gate's own
 caps to its well add to this side} 440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=l15 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 -470 0 0 {name=l16 sig_type=std_logic lab=n1}
 T {b-side weight n/2 with the gate caps
 size set by the swing sweep HD2 null} 740 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CA2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CA2 model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 0 {name=l17 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1000 -470 0 0 {name=l18 sig_type=std_logic lab=n1}
 T {one size as CA1} 1040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
 C {lab_pin.sym} -500 -280 0 0 {name=l19 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -500 -220 0 0 {name=l20 sig_type=std_logic lab=n2}
 T {one size as CB1} -460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=CA3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=CA3 model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {lab_pin.sym} -200 -280 0 0 {name=l21 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -200 -220 0 0 {name=l22 sig_type=std_logic lab=n2}
 T {one size as CA1} -160 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
 C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
 T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
@@ -75,54 +75,90 @@ C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 1020 -220 0 0 {name=l35 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 1020 -250 0 0 {name=l36 sig_type=std_logic lab=vqfg}
 T {one size as MS1} 1040 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MD1 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -500 0 0 0 {name=MD1 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 30 0 0 {name=l37 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -520 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -30 0 0 {name=l39 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} -480 0 0 0 {name=l40 sig_type=std_logic lab=vqfg}
 T {always-off dummy, n-well at vqfg, its p+ junction
 mirrors the switch's n+ one (leak odd in g - vqfg)
-W = 0.84 balances tt and ff_hot at the 1 kHz bias} -460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MD2 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+W = 3.5 balances tt and ff_hot with the release
+dummies' n+ also on the gate, at the 1 kHz bias} -460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 0 0 0 {name=MD2 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 30 0 0 {name=l41 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -220 0 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -30 0 0 {name=l43 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} -180 0 0 0 {name=l44 sig_type=std_logic lab=vqfg}
 T {one size as MD1} -160 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MD3 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=MD3 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 30 0 0 {name=l45 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 80 0 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -30 0 0 {name=l47 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 120 0 0 0 {name=l48 sig_type=std_logic lab=vqfg}
 T {one size as MD1} 140 40 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 -30 0 0 {name=l49 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 400 30 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {estimated wire load} 440 40 0 0 0.2 0.2 {}
-C {capa.sym} 700 0 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 0 0 0 {name=CW2 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 -30 0 0 {name=l51 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 700 30 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 0 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 0 0 0 {name=CW3 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 -30 0 0 {name=l53 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1000 30 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {capa.sym} -500 250 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -500 250 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 220 0 0 {name=l55 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -500 280 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} -200 250 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 250 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -200 220 0 0 {name=l57 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -200 280 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {capa.sym} 100 250 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 100 250 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 100 220 0 0 {name=l59 sig_type=std_logic lab=a}
 C {lab_pin.sym} 100 280 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {capa.sym} 400 250 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 250 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 220 0 0 {name=l61 sig_type=std_logic lab=b}
 C {lab_pin.sym} 400 280 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {capa.sym} 700 250 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 250 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 220 0 0 {name=l63 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 700 280 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 250 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 250 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 220 0 0 {name=l65 sig_type=std_logic lab=precharge}
 C {lab_pin.sym} 1000 280 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {capa.sym} -500 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -500 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 470 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 530 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -500 750 0 0 {name=MX1 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 720 0 0 {name=lx1 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -520 750 0 0 {name=lx2 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} -480 780 0 0 {name=lx3 sig_type=std_logic lab=g1}
+C {lab_pin.sym} -480 750 0 0 {name=lx4 sig_type=std_logic lab=vqfg}
+T {release dummy, drain and source on the gate, in the tub
+half the switch channel: takes back its charge at release} -460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 750 0 0 {name=MX2 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 720 0 0 {name=lx5 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -220 750 0 0 {name=lx6 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} -180 780 0 0 {name=lx7 sig_type=std_logic lab=g2}
+C {lab_pin.sym} -180 750 0 0 {name=lx8 sig_type=std_logic lab=vqfg}
+T {one size as MX1} -160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MX3 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 720 0 0 {name=lx9 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 80 750 0 0 {name=lx10 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 120 780 0 0 {name=lx11 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 120 750 0 0 {name=lx12 sig_type=std_logic lab=vqfg}
+T {one size as MX1} 140 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=lx13 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 380 750 0 0 {name=lx14 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 420 780 0 0 {name=lx15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 750 0 0 {name=lx16 sig_type=std_logic lab=vss}
+T {inverter for the release dummies
+minimum size, a few fF on precharge} 440 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 750 0 0 {name=MI2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 720 0 0 {name=lx17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 750 0 0 {name=lx18 sig_type=std_logic lab=precharge}
+C {lab_pin.sym} 720 780 0 0 {name=lx19 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 720 750 0 0 {name=lx20 sig_type=std_logic lab=vdd}
+T {pull-up of the inverter} 740 790 0 0 0.2 0.2 {}
+C {capa.sym} 1000 750 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 1000 720 0 0 {name=lx90 sig_type=std_logic lab=precharge_b}
+C {lab_pin.sym} 1000 780 0 0 {name=lx91 sig_type=std_logic lab=vss}
