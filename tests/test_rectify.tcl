@@ -109,14 +109,14 @@ test table_edges {a swing that reaches the table's ends by rounding} -body {
 } -result 1
 
 test log_unconverged {a DC point that did not converge fails a strict deck} -body {
-    set channel [open [file join $::root tests cases leak_unconverged.log]]
+    set channel [open [file join $::root tests cases leak_unconverged.txt]]
     set log [read $channel]
     close $channel
     rectify::check_log leak $log 1
 } -returnCodes error -match glob -result {*did not converge*}
 
 test log_unconverged_loose {the same log passes where the deck is not strict} -body {
-    set channel [open [file join $::root tests cases leak_unconverged.log]]
+    set channel [open [file join $::root tests cases leak_unconverged.txt]]
     set log [read $channel]
     close $channel
     rectify::check_log filter $log 0
