@@ -118,8 +118,8 @@ the averaging capacitance left this unchanged, so it comes from the units
 themselves in the kit's model, not from the gate's own capacitance. In the
 function bench the two raise f0 by about 6 % over the AC search, so HP reads
 about 1 dB below LP at 1 kHz. Before Q was centred (1.11) HP read -0.94 dB
-at ff_hot against the -1 dB limit. The release step and the level dependence
-are not mended.
+at ff_hot against the -1 dB limit. The release step is mended by the release
+dummies of 1.13. The level dependence is not mended.
 
 1.10 vqfg creeps at vtune = 0
 -----------------------------
@@ -151,3 +151,52 @@ the summer's phase margin at ff_hot. With the 200 kOhm summing load its DC
 gain is 74 to 76 dB, short of the 80 dB aimed at. Neither is a row: the
 offset row is met with a 3-sigma figure of 7.5 mV against 20 mV, and Q and
 the gains at f0 are met at every corner.
+
+1.13 Release dummies against the leak pair
+------------------------------------------
+
+Each gate now has a release dummy, an nfet_01v8 of W = 0.42 um and
+L = 0.25 um with its drain and source on the gate, driven by the inverse of
+precharge. It takes back the switch's charge at release: the gate step at
+vtune = 0.9 V went from -1.2 mV to +0.05 to +0.13 mV at the three corners
+(precharge bench), and the function bench's gains at tt from +0.42 and
+-0.61 dB (LP and HP) to +0.16 and -0.27 dB. The dummy's drain and source put
+two more n+/p-well junctions on the gate, so the rectification case went
+from -2.0 % to -15.0 % at tt. Widening the always-off pfet rebalances the
+pair. Rectify bench runs on copies of the project with the pfet's width
+changed gave the figures below.
+
+.. list-table:: Rectification against the pfet width (rectify bench, schematic)
+   :header-rows: 1
+
+   * - W (um)
+     - tt (%)
+     - ff_hot (%)
+     - ss_cold (%)
+   * - 3.0
+     - -2.5
+     - -0.4
+     - -12.7
+   * - 3.5
+     - -0.6
+     - +1.3
+     - -10.9
+   * - 4.0
+     - +1.0
+     - +2.8
+     - -9.1
+
+W = 3.5 um is used. ss_cold stays outside the 5 % of the row.
+
+1.14 Rectification solve at the ends of its sweep
+-------------------------------------------------
+
+The rectify bench stopped with "gate voltage -0.2500 V is outside the leak
+sweep" or "the mean leak current does not change sign" for some pfet widths.
+Two causes were found. The solve's bracket put the swing's lowest point on
+the first voltage of the leak table, and rounding could land it just below.
+The bracket now stays 1 nV inside the table. With gmin at 1e-18 S one point
+of the DC leak sweep did not converge and ngspice kept it as -0.33 uA, which
+swamped the mean. The leak deck now allows 500 iterations a point, and a
+sweep point that does not converge voids the run. Both cases are tests of
+the script.

@@ -7,7 +7,8 @@
 # and phase margin, and pm_deg once per loop. The margin is taken at the last
 # frequency where |T| falls through 1, with the phase there wrapped into
 # (-360, 0] degrees. Any missing file, unreadable line or missing crossover
-# ends the script with an error.
+# ends the script with an error. Without names, every loop that
+# bench/stability.sp writes is read.
 #
 #   tclsh scripts/loop_gain.tcl [DIR] [NAME ...]     (DIR defaults to $SIGNOFF_DIR)
 
@@ -64,6 +65,25 @@ proc loop_gain::margin {points} {
     return [list [expr {180.0 + $wrapped}] $crossover]
 }
 
+# Amplifier loops at 1 kHz, then the tuning loop at both ends and in both
+# precharge states
+set loop_gain::names {
+    hp bp lp cm
+    tune_0v9_precharged tune_0v9_released tune_10hz_precharged tune_10hz_released
+}
+
+# Figure lines for the loops of a folder
+proc loop_gain::report {folder names} {
+    set lines {}
+    foreach name $names {
+        lassign [margin [read_loop [file join $folder ${name}_loop.txt]]] margin crossover
+        lappend lines [format "pm_%s_deg = %.3f" $name $margin]
+        lappend lines [format "crossover_%s_hz = %.6g" $name $crossover]
+        lappend lines [format "pm_deg = %.3f" $margin]
+    }
+    return $lines
+}
+
 proc loop_gain::main {arguments} {
     set folder [lindex $arguments 0]
     if {$folder eq ""} {
@@ -74,14 +94,9 @@ proc loop_gain::main {arguments} {
     }
     set names [lrange $arguments 1 end]
     if {[llength $names] == 0} {
-        set names {hp bp lp cm}
+        set names $loop_gain::names
     }
-    foreach name $names {
-        lassign [margin [read_loop [file join $folder ${name}_loop.txt]]] margin crossover
-        puts [format "pm_%s_deg = %.3f" $name $margin]
-        puts [format "crossover_%s_hz = %.6g" $name $crossover]
-        puts [format "pm_deg = %.3f" $margin]
-    }
+    puts [join [report $folder $names] "\n"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

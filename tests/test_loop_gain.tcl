@@ -86,4 +86,71 @@ test garbled_number {a word that is no number fails} -body {
     loop_gain::read_loop [file join $root tests cases loop_text.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
+# ------------------------------------------------------------------------------
+# Folder of loops
+# ------------------------------------------------------------------------------
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_loop_gain_[pid]]
+
+# Writes points as ngspice's wrdata does, one complex vector
+proc write_loop {folder name points} {
+    file mkdir $folder
+    set channel [open [file join $folder ${name}_loop.txt] w]
+    foreach point $points {
+        puts $channel [format " %.8e  %.8e %.8e" {*}$point]
+    }
+    close $channel
+}
+
+# Figure of one name from report lines
+proc figure {lines name} {
+    set values {}
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+test default_loops {without names, the four amplifier loops and the four tuning loops are read} -body {
+    lrange $loop_gain::names 0 end
+} -result {hp bp lp cm tune_0v9_precharged tune_0v9_released tune_10hz_precharged tune_10hz_released}
+
+# Two unequal loops in both orders: each figure follows its own file
+test each_loop_its_own {every loop is printed under its own name, in both orders} -setup {
+    file delete -force $scratch
+} -body {
+    set two [sampled 1000.0 {1e3 1e6}]
+    set three [sampled 1000.0 {1e3 1e6 2e6}]
+    set result {}
+    foreach {first second} [list $two $three $three $two] {
+        set index 0
+        foreach name $loop_gain::names {
+            write_loop $scratch $name [expr {$index % 2 == 0 ? $first : $second}]
+            incr index
+        }
+        set lines [loop_gain::report $scratch $loop_gain::names]
+        set margins [figure $lines pm_deg]
+        lappend result [llength $margins]
+        lappend result [format %.1f [lindex [figure $lines pm_tune_0v9_precharged_deg] 0]]
+        lappend result [format %.1f [lindex [figure $lines pm_tune_10hz_released_deg] 0]]
+        lappend result [format %.1f [lindex $margins 4]] [format %.1f [lindex $margins 7]]
+    }
+    set result
+} -cleanup {
+    file delete -force $scratch
+} -result {8 51.9 32.7 51.9 32.7 8 32.7 51.9 32.7 51.9}
+
+test missing_tuning_loop {a folder without one tuning loop fails} -setup {
+    file delete -force $scratch
+} -body {
+    foreach name [lrange $loop_gain::names 0 end-1] {
+        write_loop $scratch $name [sampled 1000.0 {1e3 1e6}]
+    }
+    loop_gain::report $scratch $loop_gain::names
+} -cleanup {
+    file delete -force $scratch
+} -returnCodes error -match glob -result {*no file*tune_10hz_released_loop.txt}
+
 cleanupTests

@@ -67,31 +67,31 @@ C {lab_pin.sym} 100 -280 0 0 {name=l33 sig_type=std_logic lab=r}
 C {lab_pin.sym} 100 -220 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {dominant pole of the replica loop
 with 6 pF on vqfg} 140 -210 0 0 0.2 0.2 {}
-C {capa.sym} 400 -250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 -250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 -280 0 0 {name=l35 sig_type=std_logic lab=r}
 C {lab_pin.sym} 400 -220 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {estimated wire load} 440 -210 0 0 0.2 0.2 {}
-C {capa.sym} 700 -250 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 -250 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 -280 0 0 {name=l37 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 700 -220 0 0 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 -250 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 -250 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 -280 0 0 {name=l39 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1000 -220 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} -500 0 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -500 0 0 0 {name=CW9 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 -30 0 0 {name=l41 sig_type=std_logic lab=t3}
 C {lab_pin.sym} -500 30 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} -200 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} -200 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -200 -30 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 30 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 100 0 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 100 0 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 100 -30 0 0 {name=l45 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 100 30 0 0 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 400 0 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 0 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 400 -30 0 0 {name=l47 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 400 30 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {capa.sym} 700 0 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 700 0 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 700 -30 0 0 {name=l49 sig_type=std_logic lab=vqfg}
 C {lab_pin.sym} 700 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 0 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 0 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 1000 -30 0 0 {name=l51 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 1000 30 0 0 {name=l52 sig_type=std_logic lab=vss}
