@@ -1,8 +1,8 @@
 * ==============================================================================
 * khn_core.spice   Both tuned integrators of the KHN loop
 * ==============================================================================
-* Estimated wire loads stand in until the core is drawn: 2 fF on the summing
-* nodes, 10 fF on each port.
+* This netlist is the LVS schematic of the drawn core, so it carries no wire
+* loads. Every MIM is written as its drawn unit.
 
 .subckt khn_core vdd vss hp bp lp vcm vqfg precharge ib_int1 ib_int2
 
@@ -36,17 +36,5 @@ xc2e  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
 xc2f  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
 xc2g  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
 xc2h  x2 lp sky130_fd_pr__cap_mim_m3_1 W=17.5 L=17.5 MF=1 m=1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_x1  x1  vss 2f
-cw_x2  x2  vss 2f
-cw_hp  hp  vss 10f
-cw_bp  bp  vss 10f
-cw_lp  lp  vss 10f
-cw_vcm vcm vss 10f
-cw_vq  vqfg vss 10f
-cw_pre precharge vss 10f
 
 .ends khn_core
