@@ -28,8 +28,10 @@ set pfet_x         13.5
 set pfet_y         [expr {$block_top + 4.3}]
 set switch_x       2.6
 
-# A-side units by column and row, the rest are B-side
+# A-side units by column and row, the rest are B-side but for the empty
+# centre, which keeps the ten B units' centroid on the A units' one
 set a_units {{0 1} {0 3} {2 1} {2 3}}
+set empty_unit {1 2}
 
 # tub lines below the switch row
 set line_precharge_b [expr {$device_row - 1.55}]
@@ -126,12 +128,13 @@ load qfg_resistor
 # ==============================================================================
 # C_a block of 3 columns by 5 rows of 5 um units
 # ==============================================================================
-# Rows 0, 2 and 4 and the middle column are B-side and join in m3. The four
-# A-side units drop to an m2 net under the block. Top plates join in m4.
+# Rows 0, 2 and 4 and the middle column are B-side, but for the empty
+# centre, and join in m3. The four A-side units drop to an m2 net under the
+# block. Top plates join in m4.
 
 proc block {slice x0} {
     global unit_width unit_height column_pitch row_pitch block_bottom \
-        block_top a_units
+        block_top a_units empty_unit
 
     set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set cap w 5
@@ -143,6 +146,14 @@ proc block {slice x0} {
             set x [expr {$x0 + $column * $column_pitch + $unit_width / 2.0}]
             set y [expr {$block_bottom + $row * $row_pitch \
                          + $unit_height / 2.0}]
+
+            # the empty centre keeps the bottom-plate metal that joins the
+            # B units through it
+            if {[list $column $row] eq $empty_unit} {
+                rect metal3 [expr {$x - $unit_width / 2.0}] [expr {$y - $unit_height / 2.0}] \
+                    [expr {$x + $unit_width / 2.0}] [expr {$y + $unit_height / 2.0}]
+                continue
+            }
             device C${slice}_${row}_${column} sky130_fd_pr__cap_mim_m3_1 \
                 $cap $x $y
         }

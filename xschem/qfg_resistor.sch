@@ -35,16 +35,16 @@ C {lab_pin.sym} 400 -530 0 0 {name=l13 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 400 -470 0 0 {name=l14 sig_type=std_logic lab=a}
 T {a-side weight 1 - n/2, the gate's own
 caps to its well add to this side} 440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -500 0 0 {name=CB1 model=cap_mim_m3_1 W=5 L=5 MF=10 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 0 {name=l15 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 700 -470 0 0 {name=l16 sig_type=std_logic lab=n1}
-T {b-side weight n/2 with the gate caps
-size set by the swing sweep HD2 null} 740 -460 0 0 0.2 0.2 {}
+T {b-side weight n/2 with the gate caps, ten units:
+the HD2 null of the swing sweep on the extraction} 740 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -500 0 0 {name=CA2 model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1000 -530 0 0 {name=l17 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 1000 -470 0 0 {name=l18 sig_type=std_logic lab=n1}
 T {one size as CA1} 1040 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -250 0 0 {name=CB2 model=cap_mim_m3_1 W=5 L=5 MF=10 spiceprefix=X}
 C {lab_pin.sym} -500 -280 0 0 {name=l19 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -500 -220 0 0 {name=l20 sig_type=std_logic lab=n2}
 T {one size as CB1} -460 -210 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -250 0 0 {name=CA3 model=cap_mim_m3_1 W=5
 C {lab_pin.sym} -200 -280 0 0 {name=l21 sig_type=std_logic lab=g3}
 C {lab_pin.sym} -200 -220 0 0 {name=l22 sig_type=std_logic lab=n2}
 T {one size as CA1} -160 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=5 L=5 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=5 L=5 MF=10 spiceprefix=X}
 C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
 T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
