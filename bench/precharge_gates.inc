@@ -9,30 +9,30 @@
 .control
 tran 0.5u 400u 0 0.5u
 
-let gate_1_1 = v(xdut.xcore.xr1.g1) - v(xdut.vqfg)
-let gate_1_2 = v(xdut.xcore.xr1.g2) - v(xdut.vqfg)
-let gate_1_3 = v(xdut.xcore.xr1.g3) - v(xdut.vqfg)
-let gate_2_1 = v(xdut.xcore.xr2.g1) - v(xdut.vqfg)
-let gate_2_2 = v(xdut.xcore.xr2.g2) - v(xdut.vqfg)
-let gate_2_3 = v(xdut.xcore.xr2.g3) - v(xdut.vqfg)
+let gate_1_1 = v(xdut.xcore.xr1_g1) - v(xdut.vqfg)
+let gate_1_2 = v(xdut.xcore.xr1_g2) - v(xdut.vqfg)
+let gate_1_3 = v(xdut.xcore.xr1_g3) - v(xdut.vqfg)
+let gate_2_1 = v(xdut.xcore.xr2_g1) - v(xdut.vqfg)
+let gate_2_2 = v(xdut.xcore.xr2_g2) - v(xdut.vqfg)
+let gate_2_3 = v(xdut.xcore.xr2_g3) - v(xdut.vqfg)
 meas tran error_1_1 find gate_1_1 at=299u
 meas tran error_1_2 find gate_1_2 at=299u
 meas tran error_1_3 find gate_1_3 at=299u
 meas tran error_2_1 find gate_2_1 at=299u
 meas tran error_2_2 find gate_2_2 at=299u
 meas tran error_2_3 find gate_2_3 at=299u
-meas tran held_1_1 find v(xdut.xcore.xr1.g1) at=299u
-meas tran held_1_2 find v(xdut.xcore.xr1.g2) at=299u
-meas tran held_1_3 find v(xdut.xcore.xr1.g3) at=299u
-meas tran held_2_1 find v(xdut.xcore.xr2.g1) at=299u
-meas tran held_2_2 find v(xdut.xcore.xr2.g2) at=299u
-meas tran held_2_3 find v(xdut.xcore.xr2.g3) at=299u
-meas tran step_1_1 find v(xdut.xcore.xr1.g1) at=310u
-meas tran step_1_2 find v(xdut.xcore.xr1.g2) at=310u
-meas tran step_1_3 find v(xdut.xcore.xr1.g3) at=310u
-meas tran step_2_1 find v(xdut.xcore.xr2.g1) at=310u
-meas tran step_2_2 find v(xdut.xcore.xr2.g2) at=310u
-meas tran step_2_3 find v(xdut.xcore.xr2.g3) at=310u
+meas tran held_1_1 find v(xdut.xcore.xr1_g1) at=299u
+meas tran held_1_2 find v(xdut.xcore.xr1_g2) at=299u
+meas tran held_1_3 find v(xdut.xcore.xr1_g3) at=299u
+meas tran held_2_1 find v(xdut.xcore.xr2_g1) at=299u
+meas tran held_2_2 find v(xdut.xcore.xr2_g2) at=299u
+meas tran held_2_3 find v(xdut.xcore.xr2_g3) at=299u
+meas tran step_1_1 find v(xdut.xcore.xr1_g1) at=310u
+meas tran step_1_2 find v(xdut.xcore.xr1_g2) at=310u
+meas tran step_1_3 find v(xdut.xcore.xr1_g3) at=310u
+meas tran step_2_1 find v(xdut.xcore.xr2_g1) at=310u
+meas tran step_2_2 find v(xdut.xcore.xr2_g2) at=310u
+meas tran step_2_3 find v(xdut.xcore.xr2_g3) at=310u
 meas tran vqfg_before find v(xdut.vqfg) at=299u
 meas tran vqfg_after  find v(xdut.vqfg) at=310u
 

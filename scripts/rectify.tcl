@@ -251,12 +251,12 @@ let f0_target = 1000
 .control
 destroy all
 tran 1u 6.5m 0 1u
-let swing_11 = v(xdut.xcore.xr1.g1) - v(xdut.vqfg)
-let swing_12 = v(xdut.xcore.xr1.g2) - v(xdut.vqfg)
-let swing_13 = v(xdut.xcore.xr1.g3) - v(xdut.vqfg)
-let swing_21 = v(xdut.xcore.xr2.g1) - v(xdut.vqfg)
-let swing_22 = v(xdut.xcore.xr2.g2) - v(xdut.vqfg)
-let swing_23 = v(xdut.xcore.xr2.g3) - v(xdut.vqfg)
+let swing_11 = v(xdut.xcore.xr1_g1) - v(xdut.vqfg)
+let swing_12 = v(xdut.xcore.xr1_g2) - v(xdut.vqfg)
+let swing_13 = v(xdut.xcore.xr1_g3) - v(xdut.vqfg)
+let swing_21 = v(xdut.xcore.xr2_g1) - v(xdut.vqfg)
+let swing_22 = v(xdut.xcore.xr2_g2) - v(xdut.vqfg)
+let swing_23 = v(xdut.xcore.xr2_g3) - v(xdut.vqfg)
 wrdata swing_11.txt swing_11
 wrdata swing_12.txt swing_12
 wrdata swing_13.txt swing_13
