@@ -17,7 +17,7 @@ PROBED   := build/stability/khn_probed.spice
 CROSSING_BENCHES := tune function stability qfg_swing cm_zout precharge
 CROSSING_CORNERS := ff_hot_low,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: all netlist layout sim test check crossings clean
+.PHONY: all netlist layout plots sim test check crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -61,6 +61,18 @@ build/gds/%.gds: layout/%.tcl
 build/gds/khn_core.gds: build/gds/qfg_resistor.gds build/gds/miller_ota.gds
 
 # ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+# The layout picture is committed in doc/ and names the GDS that made it.
+
+PYTHON_EXE ?= python3
+
+plots: doc/khn_core_layout.png
+
+doc/khn_core_layout.png: build/gds/khn_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ "khn_core, build/gds/khn_core.gds from make layout"
+
+# ------------------------------------------------------------------------------
 # Main job: every bench at typical
 # ------------------------------------------------------------------------------
 
@@ -75,7 +87,7 @@ sim: netlist
 test:
 	tclsh tests/run.tcl
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== signoff run $$config"; \
@@ -86,7 +98,7 @@ check: netlist test
 # Sweeps outside CI
 # ------------------------------------------------------------------------------
 
-crossings: netlist
+crossings: netlist layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
 
 clean:

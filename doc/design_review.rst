@@ -46,9 +46,10 @@ pending list of the sign-off configuration.
    * - 4
      - f0_low, f0_high and psrr must hold on the extracted core.
      - high
-     - Once drawn, khn_core gets its layout key in khn.toml and every row
-       runs on the extracted core.
-     - pending until the core is drawn
+     - khn_core, qfg_resistor and miller_ota have their layout keys in the
+       sign-off configuration of the filter, so every row runs on their
+       extraction.
+     - every row of the filter's sign-off configuration
    * - 5
      - Offset budget counted vcm once. lp - vref = 2 vos_cm + vos_int2 -
        vos_int1 + 3 vos_sum.
@@ -77,8 +78,9 @@ pending list of the sign-off configuration.
      - An overload that drives hp to its rail lifts the first gates and
        detunes f0 for seconds.
      - medium
-     - precharge is asserted again after an overload.
-     - pending (overload recovery case)
+     - precharge is asserted again after an overload, with vin at vref, and
+       released 4 ms later.
+     - row overload (bench overload), every corner
    * - 10
      - Tuning generator at ss_cold, vtune = 0.9 V: body effect of a follower
        leaves no headroom on the replica leg.
@@ -95,5 +97,101 @@ pending list of the sign-off configuration.
      - A complementary dummy pfet (always off, p+ on the gate, n-well on
        vqfg) puts an equal junction in anti-parallel, so the gate leak is
        odd in (gate - vqfg) and a symmetric swing gives no mean current.
-     - row rectification (bench rectify): met at tt and ff_hot, pending at
-       ss_cold (f0 -19.8 %)
+     - row rectification (bench rectify): pending, see section 2
+
+2 Findings after the first build
+================================
+
+The first build met every locked row on the schematic. The netlists, the
+benches and their waveforms were then read against the plan of the drawn
+core and of the model. The findings are listed below with the same columns.
+
+.. list-table:: Findings after the first build
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12.1
+     - Swing sweep at tt with 2, 12 and 30 fF from each gate to ground: the
+       resistor's HD2 goes from 0.17 % to 0.52 and 1.71 %, so the drawn gate
+       net can undo the even-order null.
+     - high
+     - Each unit's C_a beside it in a common-centroid block, gate nets of
+       about 19 um. The counts were found again on the extracted resistor:
+       4 A-side and 10 B-side units (11 gave 1.23 % at ss_cold).
+     - row qfg_hd2 of the core's configuration (extracted resistor); rows
+       qfg_hd2 and thd of the filter
+   * - 12.2
+     - LVS of the drawn core against estimated loads and one-piece
+       capacitors.
+     - medium
+     - Wire loads carry lvs_ignore=open and the Makefile writes an LVS set
+       of leaf netlists; the core's loads are deleted; every MIM is written
+       as its drawn unit (C_a as 5 um units, Cc as four 16.5 um units).
+     - lvs of the core's configuration
+   * - 12.3
+     - Probes inside the drawn core name nets that the flat extraction does
+       not have.
+     - medium
+     - The precharge and rectification benches probe xdut.xcore.xr1_g1 and
+       the like. ngspice stops on a probe that is not found, which voids the
+       run.
+     - benches precharge and rectify on the extracted core
+   * - 12.4
+     - A single supply term in the model, added at hp, reads Q times too
+       large at f0.
+     - medium
+     - Not built yet: the model is pending.
+     - pending (model)
+   * - 12.5
+     - An anti-series leak of ten times the junctions' small-signal leak
+       still leaves about -13 % at ss_cold.
+     - medium
+     - Not tried yet. The case is taken up once the specification stands.
+     - row rectification (pending)
+   * - 12.6
+     - The tuning generator's loop margin is not shown.
+     - medium
+     - The stability bench probes the replica's gate at vtune = 0.9 V and at
+       the vtune for 10 Hz, with precharge high and low: 74.9 degrees at
+       worst (ff_hot, 0.9 V, precharge high).
+     - row stability, every corner
+   * - 12.7
+     - Releasing precharge moves each gate about 1 mV low and f0 about 3 %
+       high.
+     - medium
+     - A release dummy on each gate (half-length nfet on the inverse of
+       precharge) and a wider always-off pfet to keep the junction pair
+       balanced. The step is -0.10 to +0.07 mV on the extracted core.
+     - row release_step (bench precharge), every corner; row function
+   * - 12.8
+     - A vtune step with precharge low leaves f0 near its old value.
+     - medium
+     - Operating rule: precharge after every change of vtune. The retune
+       bench pulses precharge after the step; without the pulse HP reads
+       about 29 dB low at 100 Hz (tt).
+     - row retune (bench retune), every corner
+   * - 12.9
+     - f0 at a fixed vtune moves by a factor of about 1.8 from 0 to 70 C.
+     - low
+     - No change to the circuit yet. The datasheet will give the tuning
+       curve at 0, 27 and 70 C.
+     - pending (datasheet)
+   * - 12.10
+     - Overload recovery not built; rectification missed at ss_cold.
+     - medium
+     - Overload: see finding 9. Rectification stays pending with its figures.
+     - rows overload and rectification
+   * - 13
+     - VDD rejection at 1 kHz falls from 56.3 dB (schematic) to 48.9 dB on
+       the extracted filter at ff_hot. Removing the extracted capacitors
+       from the OTA's inputs to its inner nets restores 56.3 dB: inn, the
+       summing node, sees 5.7 fF to the mirror's diode node, which follows
+       vdd.
+     - medium
+     - The OTA's input wiring is kept away from d1, n1 and tail.
+     - row psrr, every corner

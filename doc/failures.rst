@@ -200,3 +200,61 @@ of the DC leak sweep did not converge and ngspice kept it as -0.33 uA, which
 swamped the mean. The leak deck now allows 500 iterations a point, and a
 sweep point that does not converge voids the run. Both cases are tests of
 the script.
+
+1.15 vdd shorted to bp through the upper OTA's Cc
+-------------------------------------------------
+
+The first drawn core joined each resistor's vdd pin to the upper OTA's vdd
+rail with a via stack placed on the rail. The OTA's Cc units lie just under
+that rail, so the stack's metal3 touched their bottom plates (bp), and LVS
+of the core reported the ports vdd and bp as shorted. vdd now leaves metal3
+above the x1 track in the channel, comes down on metal2 and meets the rail
+on metal1 from above. A first version of that route kept metal3 1.2 um from
+the Cc plates, which broke the MIM spacing rules capm.11 (Magic) and
+capm.2b_a (KLayout).
+
+1.16 HD2 null on the extracted resistor
+---------------------------------------
+
+With 4 and 11 C_a units, as set on the schematic, the swing sweep on the
+extracted resistor gave HD2 of 0.66 % at tt and 1.25 % at ss_cold, against
+0.26 and 0.34 % on the schematic. The extraction adds about 5 fF from each
+gate to AC ground, mostly top-plate fringe at the edges of the blocks, and
+3.6 fF to each C_a unit (below). Copies of the extracted run with units
+removed gave, at tt, ss_cold and ff_hot, 0.22, 0.31 and 0.86 % with ten
+B-side units and 0.66, 1.23 and 0.27 % with eleven. Ten units are drawn,
+with the centre of each block left empty so that the B units' centroid stays
+on the A units' one. The qfg_swing bench on the new extraction gives 0.25,
+0.30 and 0.91 %.
+
+1.17 Extracted MIM units carry their own overlap
+------------------------------------------------
+
+Magic reports the metal4 top plate over the metal3 bottom plate of every
+MIM unit as a wiring capacitance (about 84 aF/um^2), beside the MIM device
+itself. That adds about 4.8 % to Cc (105 fF from nz to out), about 3.6 fF to
+each 5 um C_a unit and about 4 % to C_int. The capm plate lies between the
+two, so this is probably counted twice. The figures of the extracted core
+include it, and nothing in the design compensates for it.
+
+1.18 Junction of the release dummy on the extraction
+----------------------------------------------------
+
+Each release dummy has its drain and source on the same gate net, and the
+extraction assigns the node's whole diffusion to one of its terminals: 0.61
+um^2 and 7.1 um of n+ junction on each gate where 0.37 um^2 and 4.3 um are
+drawn. The rectify bench on the extracted core therefore sees more n+ leak
+than the layout has. Its figures moved from -0.6, -10.9 and +1.3 % (tt,
+ss_cold, ff_hot on the schematic) to -9.0, -16.1 and -6.4 %, and this excess
+n+ is one cause; how much of the move it explains was not separated. The
+pfet of the leak pair is left at the width that balances the drawn
+junctions.
+
+1.19 Operating point fallback in the stability bench
+----------------------------------------------------
+
+At ss_cold one step of the bisection for the 10 Hz setting (vtune near its
+low end) did not converge by gmin or source stepping, and ngspice used its
+transient operating point. That step's f0 is only used to steer the search,
+which ends at 10.02 Hz, and the margins are taken after it. The case is not
+mended.
