@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS    := miller_ota qfg_resistor tune_generator cm_buffer bias_mirror
-BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify overload retune
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -76,7 +76,7 @@ doc/khn_core_layout.png: build/gds/khn_core.gds scripts/layout_png.py
 # Main job: every bench at typical
 # ------------------------------------------------------------------------------
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/khn.toml $(BENCHES) --corner tt
 	@cat "$$(ls -td build/signoff/khn.sim.function+*/spec | head -n 1)/table.md"
 

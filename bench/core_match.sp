@@ -77,7 +77,7 @@ while step_count < 24
   ac dec 100 30 30k
   let hp_over_lp = db(v(hp)) - db(v(lp))
   let f0_search = 0
-  meas ac f0_search when hp_over_lp=0
+  meas ac f0_search when hp_over_lp=0 cross=1
   if f0_search = 0
     if hp_over_lp[0] > 0
       let vq_high = vq_mid

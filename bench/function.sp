@@ -21,6 +21,7 @@ vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 2.1m {vdd} 2.100001m 0)
 let f0_target = 1000
 .endc
 .include tune_f0.inc
+.include tune_check.inc
 
 .control
 destroy all

@@ -28,7 +28,7 @@ ac dec 50 0.1 1g
 let gain_db = db(v(out))
 let phase_deg = 180 / pi * cph(v(out))
 meas ac ota_dc_gain_db find gain_db at=1
-meas ac ota_ugf_hz when gain_db=0
+meas ac ota_ugf_hz when gain_db=0 cross=1
 meas ac ota_phase_ugf_deg find phase_deg at=$&ota_ugf_hz
 let ota_pm_deg = 180 + ota_phase_ugf_deg
 let ota_ugf_mhz = ota_ugf_hz / 1e6

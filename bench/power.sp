@@ -15,6 +15,7 @@ vpre      pre_src   0 0
 let f0_target = 1000
 .endc
 .include tune_f0.inc
+.include tune_check.inc
 
 .control
 destroy all

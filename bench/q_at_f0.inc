@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .include tune_f0.inc
+.include tune_check.inc
 
 .control
 destroy all

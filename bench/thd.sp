@@ -19,6 +19,7 @@ vpre      pre_src   0 dc 0 pwl(0 {vdd} 200u {vdd} 200.001u 0)
 let f0_target = 1000
 .endc
 .include tune_f0.inc
+.include tune_check.inc
 
 .control
 destroy all

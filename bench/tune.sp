@@ -22,14 +22,14 @@ let f0_max_hz = 0
 alter vtune_src dc = 0
 ac dec 20 1e-5 1e6
 let hp_over_lp = db(v(hp)) - db(v(lp))
-meas ac f0_low when hp_over_lp=0
+meas ac f0_low when hp_over_lp=0 cross=1
 let f0_min_hz = f0_low
 destroy all
 
 alter vtune_src dc = 0.9
 ac dec 20 1 1e7
 let hp_over_lp = db(v(hp)) - db(v(lp))
-meas ac f0_high when hp_over_lp=0
+meas ac f0_high when hp_over_lp=0 cross=1
 let f0_max_hz = f0_high
 
 echo f0_min_hz = $&f0_min_hz

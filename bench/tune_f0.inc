@@ -4,7 +4,9 @@
 * Expects the vector f0_target (Hz) and the source vtune_src. f0 is the
 * frequency where |hp| = |lp|, which is sqrt(psi1 psi2) whatever the Q. The
 * measure f0_search fails while the crossing is outside the sweep, so benches
-* that include this list it in may_fail. Leaves vt_found and f0_found, and
+* that include this list it in may_fail. It asks for the first crossing,
+* because without cross=1 ngspice misses a crossing in the sweep's first
+* interval, and the search then walks away from it. Leaves vt_found and f0_found, and
 * vtune_src set to vt_found.
 
 .control
@@ -21,7 +23,7 @@ while step_count < 24
   ac dec 100 $&f_start $&f_stop
   let hp_over_lp = db(v(hp)) - db(v(lp))
   let f0_search = 0
-  meas ac f0_search when hp_over_lp=0
+  meas ac f0_search when hp_over_lp=0 cross=1
   if f0_search = 0
     if hp_over_lp[0] > 0
       let vt_low = vt_mid

@@ -258,3 +258,16 @@ low end) did not converge by gmin or source stepping, and ngspice used its
 transient operating point. That step's f0 is only used to steer the search,
 which ends at 10.02 Hz, and the margins are taken after it. The case is not
 mended.
+
+1.20 Tuning search blind to a crossing in its first interval
+------------------------------------------------------------
+
+At the crossing ss_cold_low_passives (make crossings, extracted core) the
+function bench read LP at -52 dB. Its AC search for the 1 kHz setting never
+found f0: at the first setting (vtune = 0.45 V) f0 was 33.7 Hz, inside the
+first interval of the 33.3 Hz to 30 kHz sweep, and ngspice's "meas when"
+without a crossing count reports such a crossing as out of interval. The
+search then read the sweep's first point as "f0 above the sweep" and walked
+down to the sweep's edge. Every search now asks for cross=1, and every bench
+that tunes stops when its search ended more than 1 % from the target, as
+the overload, retune and stability benches already did.
