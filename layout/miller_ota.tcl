@@ -43,10 +43,12 @@ proc place {instance x y} {
     select clear
 }
 
-# Transistor row placed by its diffusion's lower-left corner. Returns the
-# x of every source/drain contact column, left to right.
-proc mos {kind instance xd yd w l nf topc botc} {
-    device $kind $instance [list w $w l $l nf $nf guard 0 topc $topc botc $botc]
+# Transistor row placed by its diffusion's lower-left corner, its source
+# and drain contacts covering the middle cover % of each column. Returns
+# the x of every source/drain contact column, left to right.
+proc mos {kind instance xd yd w l nf topc botc {cover 100}} {
+    device $kind $instance [list w $w l $l nf $nf guard 0 topc $topc botc $botc \
+        diffcov $cover viasrc $cover viadrn $cover]
     if {[string match *pfet* $kind]} {
         set well 0.18
         set below [expr {$botc ? 0.5 : 0.31}]
@@ -124,7 +126,7 @@ catch {cellname delete (UNNAMED)}
 # vss rail at the bottom edge (shared with the copy mirrored below), bias
 # mirror row, input pair in its guard ring with RZ beside it, PMOS row, vdd
 # rail at the top edge. CC lies over the pair row and the PMOS row on
-# metal3 and metal4.
+# metal3 and metal4. The input buses run between vss shield lines.
 
 set width          105.0
 set height         25.0
@@ -231,21 +233,24 @@ rect metal2 0 [expr {$bias_bar - 0.16}] [expr {$ib_via + 0.3}] [expr {$bias_bar 
 # ------------------------------------------------------------------------------
 # Columns: d1 tail n1 tail d1 tail n1 tail d1. Fingers 1, 4, 5 and 8 are
 # MN1 (gate inn, top contacts), fingers 2, 3, 6 and 7 are MN2 (gate inp,
-# bottom contacts).
+# bottom contacts). Source and drain contacts cover the middle 40 % of
+# each column only, and the buses cross there, to leave the rest of every
+# gate to the vss planes of the input shields.
 
 set pair_w     5
 set pair_l     5
+set pair_cover 40
 set pair_top   [expr {$pair_y + $pair_w + 0.275}]
 set pair_bot   [expr {$pair_y - 0.275}]
-set n1_bus     {7.8 8.4}
-set ptail_bus  {9.4 10.0}
-set d1_bus     {11.0 11.6}
+set n1_bus     {8.7 9.2}
+set ptail_bus  {9.45 9.95}
+set d1_bus     {10.2 10.7}
 
 set ring_x0    1.0
 set x [expr {$ring_x0 + 0.41 + $gap}]
-foreach {instance nf} {dummy_pl 1  pair 8  dummy_pr 1} {
+foreach {instance nf cover} [list dummy_pl 1 100  pair 8 $pair_cover  dummy_pr 1 100] {
     set columns($instance) [mos sky130_fd_pr__nfet_01v8 $instance $x $pair_y \
-        $pair_w $pair_l $nf 1 1]
+        $pair_w $pair_l $nf 1 1 $cover]
     set x [expr {$x + [diffusion_width $pair_l $nf] + $gap}]
 }
 set ring_x1 [expr {$x + 0.41}]
@@ -324,6 +329,7 @@ rect metal1 [expr {$rz_x + 0.03}] [expr {$rz_a_y + 0.05}] [expr {$rz_x + 2.135}]
 # n1 from the pair to segment a, nz from segment b to the Miller capacitor
 rect via1 [expr {$rz_end - 1.6}] [expr {$rz_a_y + 0.1}] [expr {$rz_end - 0.4}] [expr {$rz_a_y + 0.59}]
 rect metal2 [expr {$n1_x - 0.25}] [lindex $n1_bus 0] [expr {$rz_end - 0.3}] [lindex $n1_bus 1]
+rect metal2 [expr {$rz_end - 1.7}] [expr {$rz_a_y + 0.05}] [expr {$rz_end - 0.3}] [lindex $n1_bus 1]
 rect via1 [expr {$rz_end - 1.6}] [expr {$rz_b_y + 0.1}] [expr {$rz_end - 0.4}] [expr {$rz_b_y + 0.59}]
 rect metal2 [expr {$rz_end - 1.7}] [expr {$rz_b_y + 0.045}] [expr {$nz_x + 0.4}] [expr {$rz_b_y + 0.645}]
 rect via2 [expr {$nz_x - 0.3}] [expr {$rz_b_y + 0.045}] [expr {$nz_x + 0.3}] [expr {$rz_b_y + 0.645}]
@@ -409,6 +415,78 @@ link $n1_x   [lindex $n1_bus 0] [lindex $pn1_bus 1]
 rect metal3 $out_x1 [lindex $out_bus 0] $width [lindex $pout_bus 1]
 rect via2 [expr {$out_x1 + 0.1}] [expr {[lindex $out_bus 0] + 0.05}] [expr {$width - 0.1}] [expr {[lindex $out_bus 1] - 0.05}]
 rect via2 [expr {$out_x1 + 0.1}] [expr {[lindex $pout_bus 0] + 0.05}] [expr {$width - 0.1}] [expr {[lindex $pout_bus 1] - 0.05}]
+
+# ------------------------------------------------------------------------------
+# Input shields
+# ------------------------------------------------------------------------------
+# In an integrator inn is the summing node and d1 follows vdd. Every path
+# from d1 or n1 to inn or inp is therefore cut by vss, on the layer that
+# carries it: m2 lines beside the input buses, li and m1 planes over the
+# gates and a poly line under the PMOS gates.
+
+set shield_end   103.8
+set shield_low   {7.32 7.64}
+set shield_high  {11.76 12.08}
+set shield_top   {12.85 13.29}
+set plane_y      {7.335 12.065}
+set hole_y       {8.385 11.015}
+set hole_half    0.46
+set li_y         {7.18 12.22}
+set stitch_y     {8.0 9.7 11.4}
+set strip_y      {13.44 13.665}
+
+# m2 lines on the ring, its top strip carried on in m1
+set ring_sides [list [expr {$ring_x0 + 0.205}] [expr {$ring_x1 - 0.205}]]
+foreach shield [list $shield_low $shield_high $shield_top] {
+    lassign $shield y1 y2
+    rect metal2 $ring_x0 $y1 $shield_end $y2
+}
+foreach shield [list $shield_low $shield_high] {
+    lassign $shield y1 y2
+    foreach xv $ring_sides {
+        rect via1 [expr {$xv - 0.13}] [expr {$y1 + 0.03}] [expr {$xv + 0.13}] [expr {$y2 - 0.03}]
+    }
+}
+rect metal1 $ring_x1 [expr {$ring_y1 - 0.41}] $shield_end $ring_y1
+for {set xv [expr {$ring_x0 + 0.205}]} {$xv < $shield_end} {set xv [expr {$xv + 4.0}]} {
+    rect via1 [expr {$xv - 0.13}] [expr {$ring_y1 - 0.36}] [expr {$xv + 0.13}] [expr {$ring_y1 - 0.1}]
+}
+
+# li and m1 planes over the gates, open round each source and drain
+# column. The m1 pieces over the gates are wider than 3 um and must keep
+# 0.28 um from any other m1 (met1.3b).
+lassign $plane_y plane_y0 plane_y1
+lassign $hole_y hole_y0 hole_y1
+lassign $li_y li_y0 li_y1
+set plane_x0 [expr {[lindex $columns(pair) 0] - 0.435}]
+set plane_x1 [expr {[lindex $columns(pair) 8] + 0.435}]
+rect metal1 $plane_x0 $plane_y0 $plane_x1 $hole_y0
+rect metal1 $plane_x0 $hole_y1 $plane_x1 $plane_y1
+foreach finger {1 2 3 4 5 6 7 8} {
+    set left  [lindex $columns(pair) [expr {$finger - 1}]]
+    set right [lindex $columns(pair) $finger]
+    rect metal1 [expr {$left + $hole_half}] $hole_y0 [expr {$right - $hole_half}] $hole_y1
+    rect locali [expr {$left + 0.255}] $li_y0 [expr {$right - 0.255}] $li_y1
+    set centre [expr {($left + $right) / 2.0}]
+    foreach yv $stitch_y {
+        foreach xv [list [expr {$left + 1.0}] $centre [expr {$right - 1.0}]] {
+            rect mcon [expr {$xv - 0.085}] [expr {$yv - 0.085}] [expr {$xv + 0.085}] [expr {$yv + 0.085}]
+        }
+    }
+    foreach shield [list $shield_low $shield_high] {
+        lassign $shield y1 y2
+        rect via1 [expr {$centre - 0.13}] [expr {$y1 + 0.03}] [expr {$centre + 0.13}] [expr {$y2 - 0.03}]
+    }
+}
+
+# poly line under the PMOS gates. Magic couples poly to poly straight
+# across the ring's tap diffusion, and only poly in between stops it. The
+# line is tied to the ring's li at its left end.
+lassign $strip_y strip_y0 strip_y1
+rect poly $ring_x0 $strip_y0 $shield_end $strip_y1
+rect poly $ring_x0 $strip_y0 [expr {$ring_x0 + 0.5}] 13.88
+rect pc [expr {$ring_x0 + 0.165}] 13.63 [expr {$ring_x0 + 0.335}] 13.8
+rect locali [expr {$ring_x0 + 0.085}] [expr {$ring_y1 - 0.29}] [expr {$ring_x0 + 0.415}] 13.88
 
 # ------------------------------------------------------------------------------
 # CC: four 16.5 um MIM units in a row
