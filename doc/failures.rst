@@ -198,8 +198,13 @@ the first voltage of the leak table, and rounding could land it just below.
 The bracket now stays 1 nV inside the table. With gmin at 1e-18 S one point
 of the DC leak sweep did not converge and ngspice kept it as -0.33 uA, which
 swamped the mean. The leak deck now allows 500 iterations a point, and a
-sweep point that does not converge voids the run. Both cases are tests of
-the script.
+sweep point that does not converge voids that sweep. Both cases are tests of
+the script. On the extracted core such points came back at ss_cold and then
+at tt, at points that moved with every change of the stepping options. The
+sweep is now repeated at the next gmin of a fixed list (1e-17, 3e-18, 3e-17
+and 1e-18 S) until one run has no failed point, and the run is void if none
+has. At ss_cold 1e-16 S moved the leak by under 3 % against 1e-18 S. The
+bench prints the gmin that it used (rect_gmin_s).
 
 1.15 vdd shorted to bp through the upper OTA's Cc
 -------------------------------------------------

@@ -9,7 +9,7 @@
 #   1. the whole filter, tuned to 1 kHz, runs a 100 mV peak 1 kHz tone after
 #      release, and each gate's swing about vqfg is written over one period;
 #   2. the leak onto one gate of a lone qfg_resistor is swept against
-#      (gate - vqfg) with gmin at 1e-18 S, far below the junction leak, and
+#      (gate - vqfg) with gmin at 1e-17 S, far below the junction leak, and
 #      the resistor's sensitivity to its gate voltage is measured;
 #   3. each gate's settling shift is the zero of its mean leak current, and
 #      f0 moves as the product of the two resistors' new values.
@@ -158,7 +158,9 @@ proc rectify::f0_ratio {shifts_1 shifts_2 beta} {
 # ------------------------------------------------------------------------------
 
 # Errors in an ngspice log. With strict set, a DC point that did not
-# converge also fails, because ngspice keeps such a point with a garbage value.
+# converge also fails: once source stepping has failed too, ngspice falls
+# back on a transient operating point and keeps a garbage value for it. A
+# gmin stepping that fails before a later method succeeds is no failure.
 proc rectify::check_log {name log strict} {
     foreach line [split $log "\n"] {
         # the vtune search expects its measure to miss while f0 is off the sweep
@@ -168,7 +170,7 @@ proc rectify::check_log {name log strict} {
         if {[regexp {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} $line]} {
             error "ngspice: $name: [string trim $line]"
         }
-        if {$strict && [regexp {source stepping failed|gmin stepping failed} $line]} {
+        if {$strict && [regexp {source stepping failed} $line]} {
             error "ngspice: $name: a sweep point did not converge: [string trim $line]"
         }
     }
@@ -277,7 +279,14 @@ print vqfg_tuned > vqfg.txt
     close $channel
     set low [expr {$vqfg - 0.25}]
     set high [expr {$vqfg + 0.25}]
-    run_deck $folder leak [string map [list @HEADER@ $header @NETLIST@ $netlist @VQFG@ $vqfg @VREF@ $vref @LOW@ $low @HIGH@ $high] {* rectify: leak onto one QFG gate
+    # At a gmin this far below the leak, a few sweep points can fail to
+    # converge whatever the stepping, and which ones moves with gmin. The
+    # sweep is repeated at the next gmin of a fixed list until one run has no
+    # failed point. At ss_cold, 1e-16 S moved the leak by under 3 % against
+    # 1e-18 S, and every gmin of the list is lower.
+    set swept 0
+    foreach gmin {1e-17 3e-18 3e-17 1e-18} {
+        set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @VQFG@ $vqfg @VREF@ $vref @LOW@ $low @HIGH@ $high @GMIN@ $gmin] {* rectify: leak onto one QFG gate
 .include "@HEADER@"
 .include "gates.spice"
 
@@ -291,9 +300,8 @@ vg2   g2   0 @VQFG@
 vg3   g3   0 @VQFG@
 x1 a b vqfg pre vdd 0 g1 g2 g3 qfg_resistor_gates
 
-* gmin far below the junction and channel leak of the gate. At that gmin a
-* sweep point can fail to converge in the default 50 iterations.
-.option gmin=1e-18 abstol=1e-18 itl1=500 itl2=500
+* gmin far below the junction and channel leak of the gate
+.option gmin=@GMIN@ abstol=1e-18 itl1=500 itl2=500
 
 .control
 dc vg1 @LOW@ @HIGH@ 0.001
@@ -313,7 +321,21 @@ let r_raised = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
 print r_raised > r_raised.txt
 .endc
 .end
-}] 1
+}]
+        if {[catch {run_deck $folder leak $deck 1} message]} {
+            if {![string match "*did not converge*" $message]} {
+                error $message
+            }
+            puts "rectify: leak sweep at gmin $gmin did not converge, next gmin"
+            continue
+        }
+        set swept 1
+        puts [format "rect_gmin_s = %g" $gmin]
+        break
+    }
+    if {!$swept} {
+        error "the leak sweep did not converge at any gmin of the list"
+    }
 
     # 3: shifts and f0
     set table {}

@@ -122,6 +122,10 @@ test log_unconverged_loose {the same log passes where the deck is not strict} -b
     rectify::check_log filter $log 0
 } -result {}
 
+test log_gmin_recovered {a gmin stepping that a later method completes passes a strict deck} -body {
+    rectify::check_log leak "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n" 1
+} -result {}
+
 test log_error {an ngspice error fails either way} -body {
     rectify::check_log leak "Error: unknown subckt: xq\n" 0
 } -returnCodes error -match glob -result {*unknown subckt*}
