@@ -7,9 +7,14 @@ KHN Filter Sweeps Outside CI
 
 The shortest bench of each block was run once at the crossings of the
 specification's ranges that the three sign-off corners leave out. The run
-is ``make crossings`` (configuration ``sweeps/crossings.toml``), every block
-as its schematic. No block stopped working and no row's limit was missed,
-so no crossing was added as a row.
+is ``make crossings`` (configuration ``sweeps/crossings.toml``). It was made
+first with every block as its schematic and again once the core was drawn,
+with khn_core, qfg_resistor and miller_ota as their extraction (capacitance
+only) and the other blocks as schematics. The second run found one failure,
+at ss_cold_low_passives: the function bench's tuning search missed a
+crossing in its first interval and LP read -52 dB (design failures record,
+1.20). The search was mended, the run was repeated and no row's limit was
+then missed, so no crossing was added as a row.
 
 The corners of the run are listed below.
 
@@ -83,3 +88,55 @@ bench feeds.
      - within 0.002
      - within 0.002
      - within 0.002
+
+The figures of the run on the extracted core follow, after the mended
+search.
+
+.. list-table:: Crossing results (extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_hot_low
+     - ss_cold_low_passives
+     - ff_hot_high_passives
+   * - f0 at vtune = 0 (Hz)
+     - at most 10
+     - 0.83
+     - 0.37
+     - 0.63
+   * - f0 at vtune = 0.9 V (kHz)
+     - at least 10
+     - 33.4
+     - 28.0
+     - 26.4
+   * - LP, BP and HP gain at f0, least and greatest (dB)
+     - -1 to 1
+     - -0.30, 0.19
+     - -0.15, 0.00
+     - -0.32, 0.23
+   * - least phase margin, four loops and the tuning loop (deg)
+     - at least 60
+     - 67.1
+     - 66.0
+     - 71.4
+   * - QFG HD3 / HD2 at 100 mV (%)
+     - 2 / 1
+     - 1.58 / 0.90
+     - 1.04 / 0.51
+     - 1.57 / 0.27
+   * - cm_buffer output impedance at 1 and 10 kHz (kOhm)
+     - at most 5
+     - 4.24
+     - 3.64
+     - 4.17
+   * - gates against vqfg before release (mV)
+     - -5 to 5
+     - within 0.002
+     - within 0.002
+     - within 0.002
+   * - gate step at release, vtune = 0.9 V (mV)
+     - -0.5 to 0.5
+     - +0.06 to +0.12
+     - 0.00 to +0.07
+     - -0.08 to +0.02

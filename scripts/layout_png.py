@@ -33,9 +33,12 @@ def main(gds, png, caption):
     top.shapes(layer).insert(text)
     view.add_missing_layers()
 
+    # the picture takes the cell's own aspect, with room for the caption
+    width = 800
+    height = max(200, int(width * (box.height() + 3 * height) / max(box.width(), 1)))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 800, 800)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":

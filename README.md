@@ -34,41 +34,72 @@ The integrators and their QFG resistors are the core (khn_core).
 
 ## 2 Results
 
-The table below comes from `signoff run signoff/khn.toml`, every block as
-its schematic (no layout is drawn yet), at tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives low).
-Offset and Q under mismatch are 30 fixed-seed samples at tt.
+The table below comes from `signoff run signoff/khn.toml` on the drawn core:
+khn_core, with its two qfg_resistor and two miller_ota cells, and the
+summer's miller_ota are their Magic extraction (capacitance only), and the
+summing resistors, tune_generator, cm_buffer and bias_mirror are their
+schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives
+low). Offset and Q under mismatch are 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 at vtune = 0 (Hz) | at most 10 | 0.33 | 0.27 | 0.78 | met |
-| f0 at vtune = 0.9 V (kHz) | at least 10 | 29.3 | 23.1 | 35.1 | met |
-| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 0.999 to 1.008 | 1.000 to 1.010 | 0.997 to 1.005 | met |
-| VDD rejection at 1 kHz (dB) | at least 40 | 59.5 | 59.7 | 58.7 | met |
-| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.39 | 0.38 | 0.72 | met |
-| input noise, 1 Hz to 1 kHz (uV) | at most 150 | 43.1 | 40.3 | 47.3 | met |
-| lp offset, mean and 3 sigma (mV) | -20 to 20 | -7.1 to 7.5 | | | met |
+| f0 at vtune = 0 (Hz) | at most 10 | 0.35 | 0.29 | 0.79 | met |
+| f0 at vtune = 0.9 V (kHz) | at least 10 | 27.9 | 22.1 | 33.4 | met |
+| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 1.002 to 1.012 | 1.003 to 1.013 | 1.001 to 1.010 | met |
+| VDD rejection at 1 kHz (dB) | at least 40 | 56.1 | 56.6 | 55.1 | met |
+| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.41 | 0.35 | 0.79 | met |
+| input noise, 1 Hz to 1 kHz (uV) | at most 150 | 42.7 | 40.0 | 46.6 | met |
+| lp offset, mean and 3 sigma (mV) | -20 to 20 | -9.7 to 9.3 | | | met |
 | supply power (uW) | at most 300 | 186 | | | met |
-| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.42, -0.10, -0.61 | 0.22, -0.05, -0.39 | 0.42, -0.12, -0.73 | met |
-| least phase margin of the four loops (deg) | at least 60 | 68.8 | 69.1 | 67.3 | met |
+| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.16, -0.01, -0.18 | -0.01, -0.01, -0.11 | 0.20, -0.03, -0.33 | met |
+| least phase margin of the loops (deg) | at least 60 | 68.8 | 69.1 | 67.1 | met |
 | model against transistors, f0 (%) | at most 5 | | | | not built |
-| VDD rejection at 100 kHz (dB), stretch | at least 30 | 28.2 | 27.8 | 28.4 | missed |
-| f0 at vtune = 0 (Hz), stretch | at most 1 | 0.33 | 0.27 | 0.78 | met |
+| VDD rejection at 100 kHz (dB), stretch | at least 30 | 27.6 | 27.1 | 27.8 | missed |
+| f0 at vtune = 0 (Hz), stretch | at most 1 | 0.35 | 0.29 | 0.79 | met |
 
 The project adds rows of its own for the cases that the design review found.
 They come from the same run.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.954 to 1.048 | | | met |
-| QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.33, 0.17 | 1.03, 0.34 | 1.57, 0.78 | met |
+| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.961 to 1.042 | | | met |
+| QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.35, 0.25 | 1.05, 0.30 | 1.58, 0.91 | met |
 | QFG gates against vqfg before release (mV) | -5 to 5 | within 0.002 | within 0.002 | within 0.002 | met |
+| gate step at release, vtune = 0.9 V (mV) | -0.5 to 0.5 | -0.06 to 0.02 | 0.01 to 0.07 | -0.10 to 0.00 | met |
 | cm_buffer output impedance, 1 and 10 kHz (kOhm) | at most 5 | 3.83 | 3.64 | 4.17 | met |
-| f0 once the gates settle under a 100 mV tone (%) | -5 to 5 | -2.0 | -19.8 | +1.7 | missed at ss_cold |
+| f0 change after an overload and a precharge pulse (%) | -5 to 5 | +0.12 | +0.05 | +0.00 | met |
+| LP, BP, HP gain at 100 Hz after a retune and a pulse (dB) | -1 to 1 | 0.22, -0.04, -0.39 | 0.19, -0.03, -0.35 | 0.19, -0.04, -0.36 | met |
+| f0 once the gates settle under a 100 mV tone (%) | -5 to 5 | -9.0 | -16.1 | -6.4 | missed |
 
-The f0 figures at vtune = 0 are bounded by ngspice's gmin (1e-12 S across
-every junction), so they are upper bounds. The open items are listed in
-`signoff/pending`.
+The least phase margin covers the summer, both integrators, the
+common-mode buffer and the tuning generator's loop (74.9 degrees at worst,
+ff_hot, vtune = 0.9 V, precharge high). The loops inside the core are broken
+in a probed copy of the core's schematic, with the extracted miller_ota and
+qfg_resistor cells inside it. The f0 figures at vtune = 0 are bounded by
+ngspice's gmin (1e-12 S across every junction), so they are upper bounds.
+
+The drawn cells are checked by `signoff run signoff/khn_core.toml`, which
+ended in SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match
+for each cell, and one row on each cell alone at the three corners.
+
+| Cell | Size (um) | Row on the cell's extraction | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| khn_core | 267.6 x 108.5 (29,121 um^2) | integrator 1 against 2, unity-gain frequency (%) | -2 to 2 | 0.21 | 0.19 | 0.25 |
+| qfg_resistor | 72.5 x 47.5 | HD2 at 100 mV (%) | at most 1 | 0.25 | 0.30 | 0.91 |
+| miller_ota | 105.0 x 25.0 | phase margin into 5 pF (deg) | at least 60 | 72.2 | 80.7 | 61.3 |
+
+The core's area meets its goal of 30,000 um^2. The layout below is made by
+`make plots` from build/gds/khn_core.gds: the two QFG resistors over the
+OTA column on the left, the common-centroid C_int array with its dummy ring
+on the right, all inside one p+ guard ring.
+
+![khn_core layout](doc/khn_core_layout.png)
+
+The rectification row is missed and stays on the list of open items in
+`signoff/pending`, with the real-number model, the datasheet and the fault
+that must move a figure of the model. The design records are in
+doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
 
 ## 3 Use
 
@@ -82,9 +113,12 @@ The project's tests and the sign-off of every configuration in `signoff/`:
     make check
 
 Both need `signoff`, the project's sign-off command, on the PATH, with
-ngspice, xschem and the sky130A kit under `$PDK_ROOT`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+ngspice, xschem, Magic, netgen, KLayout and the sky130A kit under
+`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+off. `SIGNOFF OPEN` means that everything that failed is on the pending
+list. `.ci/run` builds the netlists and the layout from source, runs both
+commands' checks and prints the pending list; on this machine's 8 cores it
+took CI_TIME.
 
 ## 4 Repository
 
@@ -94,8 +128,10 @@ The project is laid out by view, one block a file.
 |---|---|
 | xschem | leaf schematics: miller_ota, qfg_resistor, tune_generator, cm_buffer, bias_mirror |
 | netlist | khn_core.spice and khn_filter.spice, the levels above the leaves |
+| layout | Magic scripts of the drawn cells: qfg_resistor, miller_ota and khn_core |
 | bench | one ngspice deck for each bench, and the shared fixture and tuning search |
-| scripts | Tcl: phase margin from loop gains, the probed copy of the netlist |
-| signoff | khn.toml, the locked khn.limits.toml, and pending |
-| doc | design review record and design failures |
-| tests | the project's own tests, their cases and fixtures |
+| scripts | Tcl: phase margin from loop gains, the probed copy of the netlist, the rectification solve; the layout picture (KLayout, Python) |
+| signoff | khn.toml, the locked khn.limits.toml, khn_core.toml and pending |
+| sweeps | crossings.toml, the corner crossings run outside CI (`make crossings`) |
+| doc | design review record, design failures, sweeps, the layout picture |
+| tests | the project's own tests, their cases and the planted faults |
