@@ -193,5 +193,6 @@ core and of the model. The findings are listed below with the same columns.
        summing node, sees 5.7 fF to the mirror's diode node, which follows
        vdd.
      - medium
-     - The OTA's input wiring is kept away from d1, n1 and tail.
+     - The OTA's inputs run between vss shields, away from d1, n1 and tail
+       (0.13 fF or less to d1 and n1); 55.1 dB at ff_hot.
      - row psrr, every corner

@@ -276,3 +276,33 @@ search then read the sweep's first point as "f0 above the sweep" and walked
 down to the sweep's edge. Every search now asks for cross=1, and every bench
 that tunes stops when its search ended more than 1 % from the target, as
 the overload, retune and stability benches already did.
+
+1.21 VDD rejection lost in the drawn OTA
+----------------------------------------
+
+The first full run on the extracted core gave 48.9 dB of VDD rejection at
+1 kHz (ff_hot) where the schematic gives 56.3 dB. Copies of the psrr run
+with classes of extracted capacitors removed showed the cause: the OTA's
+input buses ran beside and over the mirror's nets, with inn (the
+integrator's summing node) 5.7 fF from d1 and 3.2 fF from n1, and inp
+6.6 fF from n1. d1 follows vdd through the diode, so each fF carries supply
+ripple into the integrator. The inputs now run between vss shields in
+metal2, the gates are covered by vss planes, a vss poly line separates the
+pair's gates from the mirror's, and the pair's contacts are shortened so the
+n1, tail and d1 buses cross the inputs where the shields are. Each input
+couples 0.13 fF or less to d1 and n1, and the rejection is 55.1 dB at
+ff_hot. About 0.9 dB of the remaining gap is the core's own wiring: x1's
+metal5 track runs over the vqfg and precharge tracks (1.3 and 0.6 fF).
+
+1.22 First benches of the drawn core
+------------------------------------
+
+The core's own row first ran in the whole filter, with tune_generator,
+cm_buffer and bias_mirror as schematics. The analog configuration refuses a
+row whose deck holds blocks with no layout, so the bench now closes the core
+with a summer of the filter's parts and bench sources for vcm, vqfg and the
+bias currents. The first planted circuit fault changed only the schematic of
+qfg_resistor. Once the resistor was simulated as its extraction the fault
+no longer reached the precharge bench, and the run failed on a missing
+probe instead of on the row. The fault now patches the schematic and the
+layout script alike, as a designer's slip in both views would.
