@@ -6,10 +6,11 @@ KHN Filter Design Failures
 ========
 
 Each design failure met on the way is kept here with its cause and its fix,
-in the order in which it was met. Every figure here is from the schematic,
-none from a model or an extracted layout. Each names its run: a bench of
-the sign-off configuration, or a block run of one cell in a deck outside
-it.
+in the order in which it was met. None of the figures comes from a model.
+Up to 1.14 they are from the schematic; from 1.15 on, each says whether it
+came from the schematic or from the extracted layout (capacitance only).
+Each names its run: a bench of a sign-off configuration, or a block run of
+one cell in a deck outside it.
 
 1.1 bias_mirror diode on a dangling net
 ---------------------------------------
@@ -159,7 +160,7 @@ Each gate now has a release dummy, an nfet_01v8 of W = 0.42 um and
 L = 0.25 um with its drain and source on the gate, driven by the inverse of
 precharge. It takes back the switch's charge at release: the gate step at
 vtune = 0.9 V went from -1.2 mV to +0.05 to +0.13 mV at the three corners
-(precharge bench), and the function bench's gains at tt from +0.42 and
+(precharge bench, schematic), and the function bench's gains at tt from +0.42 and
 -0.61 dB (LP and HP) to +0.16 and -0.27 dB. The dummy's drain and source put
 two more n+/p-well junctions on the gate, so the rectification case went
 from -2.0 % to -15.0 % at tt. Widening the always-off pfet rebalances the
@@ -258,7 +259,8 @@ junctions.
 1.19 Operating point fallback in the stability bench
 ----------------------------------------------------
 
-At ss_cold one step of the bisection for the 10 Hz setting (vtune near its
+In the stability bench on the extracted core at ss_cold, one step of the
+bisection for the 10 Hz setting (vtune near its
 low end) did not converge by gmin or source stepping, and ngspice used its
 transient operating point. That step's f0 is only used to steer the search,
 which ends at 10.02 Hz, and the margins are taken after it. The case is not
