@@ -260,9 +260,8 @@ junctions.
 ----------------------------------------------------
 
 In the stability bench on the extracted core at ss_cold, one step of the
-bisection for the 10 Hz setting (vtune near its
-low end) did not converge by gmin or source stepping, and ngspice used its
-transient operating point. That step's f0 is only used to steer the search,
+bisection for the 10 Hz setting (vtune near its low end) did not converge
+by gmin or source stepping, and ngspice used its transient operating point. That step's f0 is only used to steer the search,
 which ends at 10.02 Hz, and the margins are taken after it. The case is not
 mended.
 
