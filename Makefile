@@ -76,9 +76,12 @@ doc/khn_core_layout.png: build/gds/khn_core.gds scripts/layout_png.py
 # Main job: every bench at typical
 # ------------------------------------------------------------------------------
 
+# The table is printed whatever the outcome, and the status is signoff's, so
+# a row missed at typical still fails the job.
 sim: netlist layout
-	signoff sim signoff/khn.toml $(BENCHES) --corner tt
-	@cat "$$(ls -td build/signoff/khn.sim.function+*/spec | head -n 1)/table.md"
+	@status=0; signoff sim signoff/khn.toml $(BENCHES) --corner tt || status=$$?; \
+	    cat "$$(ls -td build/signoff/khn.sim.function+*/spec | head -n 1)/table.md"; \
+	    exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

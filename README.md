@@ -104,9 +104,12 @@ doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
 ## 3 Use
 
 The main job runs every bench of the filter at typical and prints its
-figures:
+figures and the table of rows:
 
     make sim
+
+It exits non-zero while a row is missed at typical, which the rectification
+row is now.
 
 The project's tests and the sign-off of every configuration in `signoff/`:
 
