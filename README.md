@@ -121,7 +121,7 @@ ngspice, xschem, Magic, netgen, KLayout and the sky130A kit under
 off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `.ci/run` builds the netlists and the layout from source, runs both
 commands' checks and prints the pending list; on this machine's 8 cores it
-took 316 s (5.3 minutes) from an empty HOME, within the aim of 30 minutes.
+took 137 s (2.3 minutes) from an empty HOME, within the aim of 30 minutes.
 
 ## 4 Repository
 
