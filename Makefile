@@ -72,6 +72,52 @@ plots: doc/khn_core_layout.png
 doc/khn_core_layout.png: build/gds/khn_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@ "khn_core, build/gds/khn_core.gds from make layout"
 
+# Simulated plots of the transistor-level filter (sweeps/plots.toml, core
+# extracted). Each bench writes its table into its own run folder, and each
+# plot's title names the run that made it.
+
+.PHONY: plots-sim
+
+PLOT_RUNS    := build/signoff/plots.sim
+PLOT_INPUTS  := sweeps/plots.toml bench/fixture.spice bench/tune_f0.inc bench/tune_check.inc \
+                netlist/khn_filter.spice netlist/khn_core.spice $(NETLISTS) $(LVS_NETS) $(GDS)
+RESPONSE_RUN := $(PLOT_RUNS).plot_response/spec/plot_response/tt_27c
+NOISE_RUN    := $(PLOT_RUNS).plot_noise/spec/plot_noise/tt_27c
+TUNING_RUN   := $(PLOT_RUNS).plot_tuning/spec/plot_tuning
+
+# gnuplot comes from Debian's gnuplot-nox, which a fresh machine lacks
+GNUPLOT_CHECK := command -v gnuplot > /dev/null \
+    || { echo "gnuplot not found, installing gnuplot-nox"; apt-get install -y gnuplot-nox > /dev/null 2>&1; } \
+    || { echo "gnuplot is missing and gnuplot-nox could not be installed (apt-get needs root)"; exit 1; }
+
+plots-sim: doc/response.png doc/noise.png doc/tuning.png
+
+doc/response.png: bench/plot_response.sp scripts/response.gp $(PLOT_INPUTS)
+	@$(GNUPLOT_CHECK)
+	signoff sim sweeps/plots.toml plot_response --corner tt_27c -j 1
+	gnuplot -e "data = '$(RESPONSE_RUN)/response.txt'; out = '$@'" \
+	    -e "title = 'signoff sim sweeps/plots.toml plot_response, corner tt_27c, extracted core'" \
+	    scripts/response.gp
+
+doc/noise.png: bench/plot_noise.sp scripts/noise.gp $(PLOT_INPUTS)
+	@$(GNUPLOT_CHECK)
+	signoff sim sweeps/plots.toml plot_noise --corner tt_27c -j 1
+	gnuplot -e "data = '$(NOISE_RUN)/noise.txt'; out = '$@'" \
+	    -e "title = 'signoff sim sweeps/plots.toml plot_noise (ngspice .noise), corner tt_27c, extracted core'" \
+	    scripts/noise.gp
+
+# The three corners run separately, so their tables are joined by vtune
+doc/tuning.png: bench/plot_tuning.sp scripts/tuning.gp $(PLOT_INPUTS)
+	@$(GNUPLOT_CHECK)
+	signoff sim sweeps/plots.toml plot_tuning --corner tt_0c,tt_27c,tt_70c -j 2
+	cd $(TUNING_RUN) && paste tt_0c/tuning.txt tt_27c/tuning.txt tt_70c/tuning.txt | awk ' \
+	    $$1 != $$3 || $$1 != $$5 { print "tuning tables disagree on vtune: " $$0; exit 1 } \
+	    { printf "%-8s %-12s %-12s %s\n", $$1, (NR == 1 ? "f0_0c_hz" : $$2), (NR == 1 ? "f0_27c_hz" : $$4), (NR == 1 ? "f0_70c_hz" : $$6) }' \
+	    > tuning.txt
+	gnuplot -e "data = '$(TUNING_RUN)/tuning.txt'; out = '$@'" \
+	    -e "title = 'signoff sim sweeps/plots.toml plot_tuning, corners tt_0c, tt_27c, tt_70c, extracted core'" \
+	    scripts/tuning.gp
+
 # ------------------------------------------------------------------------------
 # Main job: every bench at typical
 # ------------------------------------------------------------------------------

@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_model.tcl   Known answers for the model's measurements
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model characterise.tcl]
+set cases [file join $root tests cases]
+
+set pi [expr {acos(-1)}]
+
+# Samples of a sum of harmonics {{harmonic amplitude phase} ...} plus a mean
+proc tone {frequency step count harmonics {mean 0.0}} {
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set value $mean
+        foreach term $harmonics {
+            lassign $term harmonic amplitude phase
+            set value [expr {$value + $amplitude * sin(2.0 * $::pi * $frequency * $harmonic * $index * $step + $phase)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+# ------------------------------------------------------------------------------
+# Tone amplitude and THD
+# ------------------------------------------------------------------------------
+
+test amplitude-known {peak amplitude of a tone over four periods, mean ignored} -body {
+    set samples [tone 1000 1e-6 4000 {{1 0.3 0.4}} 0.9]
+    format %.6f [measure::amplitude $samples 1000 1e-6]
+} -result 0.300000
+
+test amplitude-short-window {a window a step short of four periods keeps the mean out} -body {
+    set samples [tone 990 [expr {1.0 / 1.1e6}] 4444 {{1 0.01 0.2}} 0.9]
+    format %.5f [measure::amplitude $samples 990 [expr {1.0 / 1.1e6}]]
+} -result 0.01000
+
+test amplitude-double {twice the tone reads twice the amplitude} -body {
+    set samples [tone 1000 1e-6 4000 {{1 0.6 0.0}}]
+    format %.6f [measure::amplitude $samples 1000 1e-6]
+} -result 0.600000
+
+test amplitude-other-bin {a tone at another bin does not leak into this one} -body {
+    set samples [tone 2000 1e-6 4000 {{1 0.5 0.0}}]
+    expr {[measure::amplitude $samples 1000 1e-6] < 1e-9}
+} -result 1
+
+test thd-known {ten per cent second and third harmonic} -body {
+    set samples [tone 1000 1e-6 4000 {{1 0.1 0.0} {2 0.006 0.3} {3 0.008 1.1}}]
+    format %.4f [measure::thd $samples 1000 1e-6]
+} -result 10.0000
+
+test thd-pure {a pure tone has no distortion} -body {
+    set samples [tone 1000 1e-6 4000 {{1 0.1 0.0}}]
+    expr {[measure::thd $samples 1000 1e-6] < 1e-6}
+} -result 1
+
+test window-partial {a window of three and a half periods is refused} -body {
+    measure::amplitude [tone 1000 1e-6 3500 {{1 0.1 0.0}}] 1000 1e-6
+} -returnCodes error -match glob -result {*not a whole number}
+
+test window-short {too few samples are refused} -body {
+    measure::amplitude {0.1 0.2 0.3} 1000 1e-6
+} -returnCodes error -match glob -result {*too few*}
+
+test window-garbled {a word in the samples is refused} -body {
+    set samples [tone 1000 1e-5 400 {{1 0.1 0.0}}]
+    lset samples 10 nan-ish
+    measure::amplitude $samples 1000 1e-5
+} -returnCodes error -match glob -result {sample is not a number*}
+
+# ------------------------------------------------------------------------------
+# Crossing
+# ------------------------------------------------------------------------------
+
+# |hp / lp| of an ideal KHN in dB is 40 log10(f / f0)
+proc ideal_points {f0 ratios} {
+    return [lmap ratio $ratios {list [expr {$f0 * $ratio}] [expr {40.0 * log10($ratio)}]}]
+}
+
+test crossing-known {f0 of an ideal response between two tones} -body {
+    format %.2f [measure::crossing [ideal_points 1234.0 {0.5 0.8 1.1 2.0}]]
+} -result 1234.00
+
+test crossing-first {the first crossing is taken} -body {
+    format %.1f [measure::crossing {{100 -3} {200 3} {300 -3} {400 3}}]
+} -result 141.4
+
+test crossing-none {a sweep that stays above zero is an error} -body {
+    measure::crossing {{100 1} {200 2} {400 3}}
+} -returnCodes error -match glob -result {*does not cross zero*}
+
+test crossing-falling {frequencies out of order are an error} -body {
+    measure::crossing {{200 -1} {100 1}}
+} -returnCodes error -match glob -result {frequencies must rise*}
+
+test crossing-garbled {a point that is no number is an error} -body {
+    measure::crossing {{100 -1} {200 x}}
+} -returnCodes error -match glob -result {point is not*}
+
+# ------------------------------------------------------------------------------
+# Swing table from a triangle
+# ------------------------------------------------------------------------------
+
+# Rows {time voltage current} of two triangle periods across a resistor with
+# a capacitor in parallel: current = v / (r (1 + k v^2)) + c dv/dt
+proc triangle_rows {r c k period sign} {
+    set peak $characterise::swing_peak
+    set start 150e-6
+    set rows {}
+    set count 4000
+    for {set index 0} {$index <= $count} {incr index} {
+        set phase [expr {double($index) / 2000.0}]
+        set within [expr {$phase - floor($phase)}]
+        if {$within < 0.25} {
+            set voltage [expr {4.0 * $peak * $within}]
+            set slope [expr {4.0 * $peak / $period}]
+        } elseif {$within < 0.75} {
+            set voltage [expr {$peak - 4.0 * $peak * ($within - 0.25)}]
+            set slope [expr {-4.0 * $peak / $period}]
+        } else {
+            set voltage [expr {-$peak + 4.0 * $peak * ($within - 0.75)}]
+            set slope [expr {4.0 * $peak / $period}]
+        }
+        set time [expr {$start + $phase * $period}]
+        set current [expr {$sign * $voltage / ($r * (1.0 + $k * $voltage * $voltage)) + $c * $slope}]
+        lappend rows [list $time $voltage $current]
+    }
+    return $rows
+}
+
+test shape-linear {a linear resistor with a parallel capacitor has a flat shape} -body {
+    set rows [triangle_rows 1e8 1e-13 0.0 1e-3 1]
+    set shape [characterise::swing_shape [characterise::swing_currents $rows 150e-6 1e-3]]
+    set worst 0.0
+    foreach value $shape {
+        set worst [expr {max($worst, abs($value - 1.0))}]
+    }
+    expr {$worst < 1e-3}
+} -result 1
+
+test shape-known {R rising as 1 + k v^2 reads 1 + k v^2 at the peak} -body {
+    set rows [triangle_rows 1e8 1e-13 2.0 1e-3 1]
+    set shape [characterise::swing_shape [characterise::swing_currents $rows 150e-6 1e-3]]
+    # the slope is taken at +-50 mV, where R is already 1 + 2 (0.05)^2
+    expr {abs([lindex $shape end] * (1.0 + 2.0 * 0.0025) - 1.18) < 0.002}
+} -result 1
+
+test shape-sign {a current of the wrong sign is refused} -body {
+    set rows [triangle_rows 1e8 0.0 0.0 1e-3 -1]
+    characterise::swing_shape [characterise::swing_currents $rows 150e-6 1e-3]
+} -returnCodes error -match glob -result {*not positive*}
+
+test shape-short {a triangle that stops short of its peak is refused} -body {
+    set rows [lmap row [triangle_rows 1e8 0.0 0.0 1e-3 1] {
+        lset row 1 [expr {0.5 * [lindex $row 1]}]
+    }]
+    characterise::swing_currents $rows 150e-6 1e-3
+} -returnCodes error -match glob -result {*never reaches*}
+
+test triangle-period {the triangle's period follows R0 and stops at 0.2 s} -body {
+    list [format %.4g [lindex [characterise::triangle 1e8] 0]] [lindex [characterise::triangle 1e12] 0]
+} -result {0.003142 0.2}
+
+# ------------------------------------------------------------------------------
+# Deck output
+# ------------------------------------------------------------------------------
+
+test rows-known {echoed rows are read with their values} -body {
+    characterise::rows "x\nrow_ota 85.9 2.35e6\nmore" row_ota 2
+} -result {{85.9 2.35e6}}
+
+test rows-missing {a row that the deck never echoed is an error} -body {
+    characterise::rows "row_ota 85.9 2.35e6" row_supply 4
+} -returnCodes error -match glob -result {no row_supply line*}
+
+test rows-garbled {a row with a word for a value is an error} -body {
+    characterise::rows "row_ota 85.9 nan" row_ota 2
+} -returnCodes error -match glob -result {row_ota: not a number*}
+
+test rows-twice {one row echoed twice is an error where one is expected} -body {
+    characterise::one_row "row_c_int 5e-12\nrow_c_int 5e-12" row_c_int 1
+} -returnCodes error -match glob -result {*2 lines*}
+
+test body-missing {a subcircuit with no matching line is an error} -body {
+    characterise::body_lines [file join $cases cells_no_gate.spice] qfg_resistor {^xc1}
+} -returnCodes error -match glob -result {*no line of qfg_resistor*}
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+
+# Parameters of an ideal filter: R flat against swing, OTAs of high gain,
+# no supply gain, unit summing weights and Q = 1
+proc ideal_parameters {folder resistance} {
+    set tune {}
+    for {set index 0} {$index < $characterise::tune_points} {incr index} {
+        set vtune [expr {$index * $characterise::tune_step}]
+        lappend tune [list $vtune [expr {-0.4 - 0.4 * $vtune}] $resistance 0.0]
+    }
+    set flat [lrepeat 13 1.0]
+    set shapes [lrepeat 10 $flat]
+    set parameters [list VDD0 1.8 VOS_CM 0.0 G_CM 0.0 G_Q 0.0 G_GATE 0.0 \
+        A0 1e7 GBW 1e12 VOS_OTA 0.0 A_DD 0.0 \
+        R_IN 2e5 R_FB 2e5 R_LP 2e5 R_BP 6e5 R_CM 3e5 C_INT 5e-12]
+    characterise::write_parameters [file join $folder khn_params.svh] $parameters $tune $shapes
+}
+
+test model-f0-known {the ideal model's f0 is 1 / (2 pi R C)} -body {
+    set folder [makeDirectory model_ideal]
+    ideal_parameters $folder 31.830989e6
+    format %.0f [characterise::model_f0 $folder 0.45 1.8 1100.0]
+} -result 1000
+
+test model-f0-double {twice R halves f0} -body {
+    set folder [makeDirectory model_double]
+    ideal_parameters $folder 63.661977e6
+    format %.0f [characterise::model_f0 $folder 0.45 1.8 600.0]
+} -result 500
+
+test model-missing-parameters {a folder with no parameters fails to compile} -body {
+    set folder [makeDirectory model_empty]
+    characterise::model_f0 $folder 0.45 1.8 1000.0
+} -returnCodes error -match glob -result {iverilog failed*}
+
+
+cleanupTests
