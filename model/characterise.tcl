@@ -520,27 +520,36 @@ proc characterise::run_model {binary folder name arguments} {
     return [table::read_columns $path 4]
 }
 
-# f0 of the model where |hp| = |lp|, from tones at fixed ratios around a
-# guess. The step is a thousandth of the guess's period, and six periods
-# settle a Q of 1 to well under a part in a million.
-proc characterise::model_f0 {folder vtune vdd guess} {
-    set ratios {0.5 0.63 0.8 0.9 1.0 1.11 1.25 1.6 2.0}
+# f0 and Q of the model. f0 is where |hp| = |lp|, from tones at fixed ratios
+# around a guess. Q comes from |bp| at those tones against |bp| at f0. The
+# step is a thousandth of the guess's period, and six periods settle a Q of
+# 1 to well under a part in a million. Returns {f0 Q}.
+proc characterise::model_response {folder vtune vdd guess} {
     set step [expr {1.0 / ($guess * 1000.0)}]
     set binary [compile_model $folder $step]
-    set points {}
-    foreach ratio $ratios {
-        set frequency [expr {$guess * $ratio}]
-        set periods 4
-        set settle [expr {6.0 / $guess}]
-        set window [expr {$periods / $frequency}]
-        set name [format tone_%.0f $frequency]
-        set rows [run_model $binary $folder $name [list vtune $vtune vdd $vdd amplitude 0.01 \
-            frequency $frequency settle $settle window $window]]
-        set hp [measure::amplitude [measure::column $rows 1] $frequency $step]
-        set lp [measure::amplitude [measure::column $rows 3] $frequency $step]
-        lappend points [list $frequency [expr {20.0 * log10($hp / $lp)}]]
+    set tone [list $binary $folder $vtune $vdd $guess $step]
+    set ratios {}
+    set bands {}
+    foreach ratio {0.5 0.63 0.8 0.9 1.0 1.11 1.25 1.6 2.0} {
+        lassign [model_tone {*}$tone [expr {$guess * $ratio}]] hp bp lp
+        lappend ratios [list [expr {$guess * $ratio}] [expr {20.0 * log10($hp / $lp)}]]
+        lappend bands [list [expr {$guess * $ratio}] $bp]
     }
-    return [measure::crossing $points]
+    set f0 [measure::crossing $ratios]
+    set peak [lindex [model_tone {*}$tone $f0] 1]
+    return [list $f0 [measure::bandpass_q $bands $f0 $peak]]
+}
+
+proc characterise::model_f0 {folder vtune vdd guess} {
+    return [lindex [model_response $folder $vtune $vdd $guess] 0]
+}
+
+# Amplitudes {hp bp lp} of the model's outputs for a 10 mV tone
+proc characterise::model_tone {binary folder vtune vdd guess step frequency} {
+    set rows [run_model $binary $folder [format tone_%.1f $frequency] [list vtune $vtune \
+        vdd $vdd amplitude 0.01 frequency $frequency settle [expr {6.0 / $guess}] \
+        window [expr {4.0 / $frequency}]]]
+    return [lmap column {1 2 3} {measure::amplitude [measure::column $rows $column] $frequency $step}]
 }
 
 # lp THD of the model for a tone of amplitude at frequency
@@ -659,8 +668,9 @@ proc characterise::main {} {
     }
 
     # the model at the transistors' vtune
-    set f0_model [model_f0 $folder $vt_found $vdd $f0_found]
+    lassign [model_response $folder $vt_found $vdd $f0_found] f0_model q_model
     puts [format "f0_model_hz = %.2f" $f0_model]
+    puts [format "q = %.4f" $q_model]
     puts [format "f0_error_pct = %.3f" [expr {100.0 * abs($f0_model / $f0_found - 1.0)}]]
 
     # figures set against the transistors' benches in the datasheet

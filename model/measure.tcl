@@ -115,3 +115,36 @@ proc measure::crossing {points} {
     }
     error "the ratio does not cross zero between [lindex $points 0 0] and [lindex $points end 0] Hz"
 }
+
+# Q of a second-order band-pass from its amplitude at tones {{frequency
+# amplitude} ...} and its peak at f0: each tone at least a fifth of f0 away
+# gives Q = sqrt((peak / amplitude)^2 - 1) / |f / f0 - f0 / f|, and the
+# result is their mean
+proc measure::bandpass_q {points f0 peak} {
+    if {![is_number $f0] || ![is_number $peak] || $f0 <= 0 || $peak <= 0} {
+        error "f0 and the peak must be positive numbers"
+    }
+    set values {}
+    foreach point $points {
+        lassign $point frequency amplitude
+        if {![is_number $frequency] || ![is_number $amplitude] || $frequency <= 0 || $amplitude <= 0} {
+            error "point is not {frequency amplitude}: $point"
+        }
+        set detuning [expr {abs($frequency / $f0 - $f0 / $frequency)}]
+        if {$detuning < 0.4} {
+            continue
+        }
+        if {$amplitude >= $peak} {
+            error "a tone off f0 is above the peak: $point"
+        }
+        lappend values [expr {sqrt(($peak / $amplitude) ** 2 - 1.0) / $detuning}]
+    }
+    if {[llength $values] < 2} {
+        error "fewer than two tones lie off f0"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}

@@ -103,6 +103,33 @@ test crossing-garbled {a point that is no number is an error} -body {
 } -returnCodes error -match glob -result {point is not*}
 
 # ------------------------------------------------------------------------------
+# Band-pass Q
+# ------------------------------------------------------------------------------
+
+# |bp| of a band-pass of gain 1 at f0 = 1 kHz
+proc bandpass_points {q ratios} {
+    return [lmap ratio $ratios {
+        list [expr {1000.0 * $ratio}] [expr {1.0 / sqrt(1.0 + $q * $q * ($ratio - 1.0 / $ratio) ** 2)}]
+    }]
+}
+
+test q-known {Q of 0.7 from tones of a second-order band-pass} -body {
+    format %.4f [measure::bandpass_q [bandpass_points 0.7 {0.5 0.63 0.9 1.6 2.0}] 1000.0 1.0]
+} -result 0.7000
+
+test q-double {Q of 1.4 reads twice Q of 0.7} -body {
+    format %.4f [measure::bandpass_q [bandpass_points 1.4 {0.5 0.63 0.9 1.6 2.0}] 1000.0 1.0]
+} -result 1.4000
+
+test q-near-only {tones all close to f0 are refused} -body {
+    measure::bandpass_q [bandpass_points 1.0 {0.9 1.1}] 1000.0 1.0
+} -returnCodes error -match glob -result {fewer than two*}
+
+test q-above-peak {a tone above the peak is refused} -body {
+    measure::bandpass_q {{500 0.5} {2000 1.2}} 1000.0 1.0
+} -returnCodes error -match glob -result {*above the peak*}
+
+# ------------------------------------------------------------------------------
 # Swing table from a triangle
 # ------------------------------------------------------------------------------
 
@@ -215,6 +242,14 @@ test model-f0-known {the ideal model's f0 is 1 / (2 pi R C)} -body {
     ideal_parameters $folder 31.830989e6
     format %.0f [characterise::model_f0 $folder 0.45 1.8 1100.0]
 } -result 1000
+
+# The explicit step of the first integrator lags by half a step, which
+# raises Q by about 0.3 % at a thousand steps a period
+test model-q-known {the ideal model's Q is 1} -body {
+    set folder [makeDirectory model_ideal_q]
+    ideal_parameters $folder 31.830989e6
+    expr {abs([lindex [characterise::model_response $folder 0.45 1.8 1100.0] 1] - 1.0) < 0.005}
+} -result 1
 
 test model-f0-double {twice R halves f0} -body {
     set folder [makeDirectory model_double]
