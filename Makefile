@@ -118,6 +118,40 @@ doc/tuning.png: bench/plot_tuning.sp scripts/tuning.gp $(PLOT_INPUTS)
 	    -e "title = 'signoff sim sweeps/plots.toml plot_tuning, corners tt_0c, tt_27c, tt_70c, extracted core'" \
 	    scripts/tuning.gp
 
+# Sweeps of the real-number model, each from a model bench run at typical
+# process and 0, 27 or 70 C (sweeps/plots.toml). The tables stay in build/model.
+
+.PHONY: model-sweeps
+
+MODEL_RUN := $(PLOT_RUNS).model/spec/model
+MODEL_INPUTS := model/characterise.tcl model/measure.tcl model/sweep.tcl model/khn_model.sv \
+                model/khn_tb.sv $(PLOT_INPUTS)
+
+model-sweeps: doc/model_tuning.png doc/model_thd.png
+
+$(MODEL_RUN)/tt_27c/khn_params.svh: $(MODEL_INPUTS)
+	signoff sim sweeps/plots.toml model --corner tt_0c,tt_27c,tt_70c -j 3
+
+build/model/tuning.txt: $(MODEL_RUN)/tt_27c/khn_params.svh
+	@mkdir -p build/model
+	tclsh model/sweep.tcl tuning $(MODEL_RUN)/tt_0c $(MODEL_RUN)/tt_27c $(MODEL_RUN)/tt_70c > $@
+
+build/model/thd_map.txt: $(MODEL_RUN)/tt_27c/khn_params.svh
+	@mkdir -p build/model
+	tclsh model/sweep.tcl thd $(MODEL_RUN)/tt_27c > $@
+
+doc/model_tuning.png: build/model/tuning.txt scripts/model_tuning.gp
+	@$(GNUPLOT_CHECK)
+	gnuplot -e "data = '$<'; out = '$@'" \
+	    -e "title = 'model/sweep.tcl tuning, model from signoff sim sweeps/plots.toml model, tt_0c, tt_27c, tt_70c'" \
+	    scripts/model_tuning.gp
+
+doc/model_thd.png: build/model/thd_map.txt scripts/model_thd.gp
+	@$(GNUPLOT_CHECK)
+	gnuplot -e "data = '$<'; out = '$@'" \
+	    -e "title = 'model/sweep.tcl thd, model from signoff sim sweeps/plots.toml model, tt_27c'" \
+	    scripts/model_thd.gp
+
 # ------------------------------------------------------------------------------
 # Main job: every bench at typical
 # ------------------------------------------------------------------------------

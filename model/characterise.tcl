@@ -524,13 +524,13 @@ proc characterise::run_model {binary folder name arguments} {
 # around a guess. Q comes from |bp| at those tones against |bp| at f0. The
 # step is a thousandth of the guess's period, and six periods settle a Q of
 # 1 to well under a part in a million. Returns {f0 Q}.
-proc characterise::model_response {folder vtune vdd guess} {
-    set step [expr {1.0 / ($guess * 1000.0)}]
+proc characterise::model_response {folder vtune vdd guess {sweep {0.5 0.63 0.8 0.9 1.0 1.11 1.25 1.6 2.0}} {per_period 1000}} {
+    set step [expr {1.0 / ($guess * $per_period)}]
     set binary [compile_model $folder $step]
     set tone [list $binary $folder $vtune $vdd $guess $step]
     set ratios {}
     set bands {}
-    foreach ratio {0.5 0.63 0.8 0.9 1.0 1.11 1.25 1.6 2.0} {
+    foreach ratio $sweep {
         lassign [model_tone {*}$tone [expr {$guess * $ratio}]] hp bp lp
         lappend ratios [list [expr {$guess * $ratio}] [expr {20.0 * log10($hp / $lp)}]]
         lappend bands [list [expr {$guess * $ratio}] $bp]
@@ -540,14 +540,23 @@ proc characterise::model_response {folder vtune vdd guess} {
     return [list $f0 [measure::bandpass_q $bands $f0 $peak]]
 }
 
-proc characterise::model_f0 {folder vtune vdd guess} {
-    return [lindex [model_response $folder $vtune $vdd $guess] 0]
+# f0 alone, from fewer and coarser tones when the guess is close
+proc characterise::model_f0 {folder vtune vdd guess {sweep {0.5 0.63 0.8 0.9 1.0 1.11 1.25 1.6 2.0}} {per_period 1000}} {
+    set step [expr {1.0 / ($guess * $per_period)}]
+    set binary [compile_model $folder $step]
+    set ratios {}
+    foreach ratio $sweep {
+        set frequency [expr {$guess * $ratio}]
+        lassign [model_tone $binary $folder $vtune $vdd $guess $step $frequency] hp bp lp
+        lappend ratios [list $frequency [expr {20.0 * log10($hp / $lp)}]]
+    }
+    return [measure::crossing $ratios]
 }
 
 # Amplitudes {hp bp lp} of the model's outputs for a 10 mV tone
 proc characterise::model_tone {binary folder vtune vdd guess step frequency} {
     set rows [run_model $binary $folder [format tone_%.1f $frequency] [list vtune $vtune \
-        vdd $vdd amplitude 0.01 frequency $frequency settle [expr {6.0 / $guess}] \
+        vdd $vdd amplitude 0.01 frequency $frequency settle [expr {250e-6 + 6.0 / $guess}] \
         window [expr {4.0 / $frequency}]]]
     return [lmap column {1 2 3} {measure::amplitude [measure::column $rows $column] $frequency $step}]
 }

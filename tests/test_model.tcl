@@ -263,4 +263,34 @@ test model-missing-parameters {a folder with no parameters fails to compile} -bo
 } -returnCodes error -match glob -result {iverilog failed*}
 
 
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+source [file join $root model sweep.tcl]
+
+test sweep-parameters {parameters are read back from a written folder} -body {
+    set folder [makeDirectory sweep_read]
+    ideal_parameters $folder 2e7
+    set values [sweep::parameters $folder]
+    list [dict get $values C_INT] [llength [dict get $values log_r0]] \
+        [format %.4g [expr {exp([lindex [dict get $values log_r0] 3])}]]
+} -result {5.000000000e-12 19 2e+07}
+
+test sweep-parameters-missing {a folder the bench never ran in is an error} -body {
+    sweep::parameters [makeDirectory sweep_empty]
+} -returnCodes error -match glob -result {no file*run the model bench*}
+
+test sweep-vtune {the tuned vtune is read from the bench's log} -body {
+    set folder [makeDirectory sweep_log]
+    makeFile "vtune_v = 0.56887\nf0_transistors_hz = 999.20\n" command.log $folder
+    sweep::tuned_vtune $folder
+} -result 0.56887
+
+test sweep-vtune-garbled {a log whose vtune is no number is an error} -body {
+    set folder [makeDirectory sweep_garbled]
+    makeFile "vtune_v = none\n" command.log $folder
+    sweep::tuned_vtune $folder
+} -returnCodes error -match glob -result {*has no vtune_v}
+
 cleanupTests
