@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS    := miller_ota qfg_resistor tune_generator cm_buffer bias_mirror
-BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify overload retune
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify overload retune model
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 

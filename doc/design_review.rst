@@ -145,8 +145,12 @@ core and of the model. The findings are listed below with the same columns.
      - A single supply term in the model, added at hp, reads Q times too
        large at f0.
      - medium
-     - Not built yet: the model is pending.
-     - pending (model)
+     - The supply enters the model through vcm (cm_buffer's supply gain),
+       at each amplifier's output (miller_ota's open-loop supply gain) and
+       through vqfg and the released gates into R. The model's VDD
+       rejection is within 2 dB of the psrr bench at 100 kHz and 4 to 5 dB
+       better at 1 kHz.
+     - model bench, every corner; datasheet section 10
    * - 12.5
      - An anti-series leak of ten times the junctions' small-signal leak
        still leaves about -13 % at ss_cold.
@@ -178,9 +182,9 @@ core and of the model. The findings are listed below with the same columns.
    * - 12.9
      - f0 at a fixed vtune moves by a factor of about 1.8 from 0 to 70 C.
      - low
-     - No change to the circuit yet. The datasheet will give the tuning
-       curve at 0, 27 and 70 C.
-     - pending (datasheet)
+     - No change to the circuit yet. The datasheet gives the tuning curve
+       at 0, 27 and 70 C from the transistors and from the model.
+     - make plots-sim and make model-sweeps; datasheet section 6
    * - 12.10
      - Overload recovery not built; rectification missed at ss_cold.
      - medium
@@ -196,3 +200,19 @@ core and of the model. The findings are listed below with the same columns.
      - The OTA's inputs run between vss shields, away from d1, n1 and tail
        (0.13 fF or less to d1 and n1); 55.1 dB at ff_hot.
      - row psrr, every corner
+   * - 14
+     - Model bench at tt on the extracted core: with C_int taken from the
+       kit's MIM units alone, the model's f0 reads 2.9 % high, because the
+       core's wiring adds 0.24 pF between x1 and bp.
+     - medium
+     - C_int is every capacitor between x1 and bp of the core that the
+       bench simulates; 0.04 to 0.08 % at the three corners.
+     - row model_f0, every corner
+   * - 15
+     - A slip in the summing network (one r_cm unit shorted, Q about 1.34)
+       must reach the model that a chip is simulated with.
+     - medium
+     - The model bench reads r_in, r_fb, r_lp, r_bp and r_cm from the
+       filter's netlist, and the model's Q is held to the specification's
+       Q range.
+     - row model_q; planted fault r_cm_unit_shorted

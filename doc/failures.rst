@@ -307,3 +307,51 @@ qfg_resistor. Once the resistor was simulated as its extraction the fault
 no longer reached the precharge bench, and the run failed on a missing
 probe instead of on the row. The fault now patches the schematic and the
 layout script alike, as a designer's slip in both views would.
+
+1.23 Model f0 without the core's wiring
+---------------------------------------
+
+The first model bench took C_int from the kit's MIM units alone and read
+f0 2.9 % high at tt on the extracted core, against 1.6 % low on the
+schematic. The extracted core holds 0.24 pF of wiring between x1 and bp
+beside its 4.98 pF of units, which lowers the transistors' f0 by 4.6 %. The
+bench now sums every capacitor between x1 and bp of the core that it
+simulates, so the extraction's wiring is part of C_int.
+
+1.24 Model R0 between grid points
+---------------------------------
+
+With ln R0 interpolated on a straight line between the 50 mV points of the
+tuning grid, the model read f0 1.6 % low at 1 kHz on the schematic, because
+ln R0 bends by about 0.13 a step squared there. A Catmull-Rom cubic through
+the four nearest points brings the error to 0.08 % at tt, and to within 1 %
+from 10 Hz to 28 kHz.
+
+1.25 Tone amplitude with the common mode in the window
+------------------------------------------------------
+
+The model's tone amplitude was a single-bin transform of the raw samples.
+When the window fell up to a step short of whole periods, the 0.9 V common
+mode leaked into the bin at about 1 % of a 10 mV tone, and an ideal model
+of f0 = 1000 Hz read 990 Hz. A test with a window a step short caught it,
+and the mean is now taken out before the transform. The same tests caught
+an integer division in the crossing search, which put the crossing on the
+lower tone whenever both ratios were whole numbers.
+
+1.26 Icarus and a declaration inside a loop
+-------------------------------------------
+
+vvp ended in a segmentation fault before its first step while a real
+variable was declared inside the body of a for loop in an automatic
+function. The declarations now stand at the top of the function.
+
+1.27 Model THD below 100 mV and off f0
+--------------------------------------
+
+At tt the model's lp THD matches the transistors near f0 at 100 and
+200 mV (0.33 against 0.41 %, 0.83 against 0.85 %) but reads 0.07 % at
+50 mV where the transistors give 0.31 %, and 2.5 to 4.5 times low at 500 Hz
+and 2 kHz. The transistors hold a floor of about 0.3 % that the swing
+table, read from a +/-0.3 V triangle on a 50 mV grid, does not carry. It is
+recorded as a limit of the model in the datasheet, and the THD row stays
+on the transistors.

@@ -1,0 +1,583 @@
+==========================================
+osstar KHN Filter Datasheet
+==========================================
+
+1 Description
+=============
+
+osstar is a second-order Kerwin-Huelsman-Newcomb state-variable filter on
+SKY130 for the biopotential channel of a wearable sensing chip. It gives
+low-pass (lp), band-pass (bp) and high-pass (hp) outputs at Q = 1. One
+tuning voltage between 0 and 0.9 V sets the natural frequency f0 from below
+10 Hz to above 10 kHz. Each integrator's resistor is a quasi-floating-gate
+(QFG) MOS resistor: three pfet_01v8 units in series in weak inversion, each
+with its own gate averaged from its two terminals through cap_mim_m3_1
+units. The gates are tied to the tuning bias vqfg while precharge is high
+and hold their charge once it is released. Every amplifier and the tuning
+are referred to a buffered common mode (vcm) instead of to VDD.
+
+The summing amplifier and two inverting integrators form the loop. The
+integrators and their QFG resistors are the drawn core (khn_core).
+
+::
+
+  vin --r_in 200k--+                   hp --QFG_1--+-- x1 --(-)
+  hp  --r_fb 200k--+-- sn --(-)                    |          A_int1 --+-- bp
+  lp  --r_lp 200k--+          A_sum --- hp         +--C_int 5 pF-------+
+                                                        vcm --(+)
+  bp  --r_bp 623k--+-- sp --(+)
+  vcm --r_cm 300k--+                   bp --QFG_2--+-- x2 --(-)
+                                                   |          A_int2 --+-- lp
+                                                   +--C_int 5 pF-------+
+                                                        vcm --(+)
+
+  vref  --> cm_buffer      --> vcm    every (+) input, r_cm, tuning replica
+  vtune --> tune_generator --> vqfg   QFG gates through the precharge switches
+  ibias --> bias_mirror    --> 1 uA to each amplifier and to the tuning
+
+The figures below name the run that made each of them and say whether it
+comes from the extracted core, the schematic or the real-number model. In
+the sign-off configuration signoff/khn.toml, khn_core with its two
+qfg_resistor and two miller_ota cells and the summer's miller_ota are their
+Magic extraction (capacitance only), and the summing resistors,
+tune_generator, cm_buffer and bias_mirror are schematics with estimated
+wire loads. "Extracted core" below means this mix.
+
+2 Pins
+======
+
+The top cell khn_filter has the following pins.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply and ground
+   * - vin
+     - input
+     - vref +/- 0.3 V
+     - signal, loaded by r_in = 200 kOhm
+   * - vref
+     - input
+     - 0.9 V
+     - reference of the common mode, high impedance
+   * - ibias
+     - input
+     - 1 uA sunk
+     - bias current
+   * - vtune
+     - input
+     - 0 to 0.9 V
+     - tuning voltage, high impedance
+   * - precharge
+     - input
+     - 0 or vdd
+     - ties every QFG gate to vqfg while high
+   * - lp, bp, hp
+     - output
+     - vcm +/- 0.3 V
+     - low-pass, band-pass and high-pass outputs
+   * - vcm
+     - output
+     - 0.9 V
+     - buffered common mode
+
+3 Operating conditions
+======================
+
+The characteristics hold under the conditions below, which are also the
+test conditions of every bench.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - supply vdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - 0 to 70 C
+   * - vref
+     - 0.9 V through 10 kOhm
+   * - ibias
+     - 1 uA
+   * - vin source impedance
+     - 1 kOhm
+   * - vtune source impedance
+     - 10 kOhm
+   * - precharge source impedance
+     - 100 Ohm, edges of 1 ns
+   * - load on lp, bp and hp
+     - 1 pF each
+
+The sign-off corners are tt (1.8 V, 27 C, typical passives), ss_cold
+(1.62 V, 0 C, slow transistors, high resistance and capacitance) and ff_hot
+(1.98 V, 70 C, fast transistors, low resistance and capacitance).
+
+4 Electrical characteristics
+============================
+
+The table below comes from ``signoff run signoff/khn.toml`` on the extracted
+core, f0 tuned to 1 kHz by vtune unless stated. Offset and Q under mismatch
+are 30 fixed-seed samples at tt.
+
+.. list-table:: Electrical characteristics, extracted core
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f0 at vtune = 0 (Hz)
+     - at most 10
+     - 0.35
+     - 0.29
+     - 0.79
+   * - f0 at vtune = 0.9 V (kHz)
+     - at least 10
+     - 27.9
+     - 22.1
+     - 33.4
+   * - Q at 100 Hz, 1 kHz, 10 kHz
+     - 0.9 to 1.1
+     - 1.002 to 1.012
+     - 1.003 to 1.013
+     - 1.001 to 1.010
+   * - VDD to lp rejection at 1 kHz (dB)
+     - at least 40
+     - 56.0
+     - 56.6
+     - 55.1
+   * - VDD to lp rejection at 100 kHz (dB), stretch
+     - at least 30
+     - 27.6
+     - 27.1
+     - 27.8
+   * - lp THD, 100 mV peak at 1 kHz (%)
+     - at most 1
+     - 0.41
+     - 0.35
+     - 0.79
+   * - input noise, 1 Hz to 1 kHz (uV rms)
+     - at most 150
+     - 42.7
+     - 40.0
+     - 46.6
+   * - lp offset from vref, mean and 3 sigma (mV)
+     - -20 to 20
+     - -9.7 to 9.3
+     -
+     -
+   * - supply power, bias current excluded (uW)
+     - at most 300
+     - 186
+     -
+     -
+   * - lp, bp, hp gain at f0 after a supply ramp (dB)
+     - -1 to 1
+     - 0.16, -0.01, -0.18
+     - -0.01, -0.01, -0.11
+     - 0.20, -0.03, -0.33
+   * - least phase margin of the amplifier loops (deg)
+     - at least 60
+     - 68.8
+     - 69.1
+     - 67.1
+
+The f0 figures at vtune = 0 are bounded by ngspice's gmin (1e-12 S across
+every junction), so they are upper bounds on the silicon's. The noise is
+from ngspice .noise, and the 1 kOhm source adds 0.13 uV of it.
+
+5 Operating rules
+=================
+
+Each QFG gate stores the averaged voltage of its unit's terminals at the
+instant precharge falls, so f0 is set at that instant and the rules below
+follow.
+
+.. list-table:: Operating rules
+   :header-rows: 1
+
+   * - Event
+     - Rule
+     - Shown by
+   * - power-up
+     - precharge high for at least 100 us once vdd is up
+     - function bench, rows function_tt and function
+   * - change of vtune
+     - precharge high after every change, at least 20 ms at 100 Hz and
+       covering vqfg's own settling (about 1 ms)
+     - retune bench: gains at 100 Hz within 0.39 dB with the pulse, HP about
+       29 dB low without it (tt)
+   * - overload
+     - vin back at vref, then precharge high for 4 ms at f0 = 1 kHz
+     - overload bench: f0 within 0.12 % with the pulse, -30 % (tt), -84 %
+       (ss_cold) and -14 % (ff_hot) without it
+   * - release
+     - vin at vref and the loop settled (2 ms at f0 = 1 kHz, 0.2 s at
+       10 Hz)
+     - precharge bench, row release_step: each gate steps -0.10 to +0.07 mV
+
+A sustained tone slowly moves the released gates through their junction
+leak, which is not odd. At 100 mV and f0 = 1 kHz the settled shift moves f0
+by -9.0 % (tt), -16.1 % (ss_cold) and -6.4 % (ff_hot) on the extracted core
+(rectify bench). The time to settle runs from seconds to hours, so a system
+that holds a tone must precharge again at an interval that keeps the drift
+within its budget. Section 13 lists this as open.
+
+6 Tuning
+========
+
+f0 at a fixed vtune follows the subthreshold transconductor current of the
+tuning generator, so it rises with temperature at low vtune and falls a
+little above 0.75 V, where the QFG units leave weak inversion. The table
+compares the transistors (``signoff sim sweeps/plots.toml plot_tuning``,
+extracted core, typical process) with the real-number model characterised
+at the same corner (``make model-sweeps``).
+
+.. list-table:: f0 (Hz) against vtune at typical process
+   :header-rows: 1
+
+   * - vtune (V)
+     - 0 C, transistors
+     - 0 C, model
+     - 27 C, transistors
+     - 27 C, model
+     - 70 C, transistors
+     - 70 C, model
+   * - 0
+     - 0.316
+     - 0.271
+     - 0.351
+     - 0.304
+     - 0.849
+     - 0.558
+   * - 0.2
+     - 0.376
+     - 0.333
+     - 0.525
+     - 0.484
+     - 1.54
+     - 1.24
+   * - 0.3
+     - 1.13
+     - 1.09
+     - 2.59
+     - 2.53
+     - 8.31
+     - 8.02
+   * - 0.4
+     - 13.7
+     - 13.5
+     - 27.9
+     - 27.7
+     - 66.7
+     - 66.6
+   * - 0.5
+     - 171
+     - 171
+     - 264
+     - 264
+     - 444
+     - 444
+   * - 0.6
+     - 1384
+     - 1384
+     - 1681
+     - 1680
+     - 2092
+     - 2092
+   * - 0.7
+     - 5986
+     - 5985
+     - 6224
+     - 6221
+     - 6412
+     - 6408
+   * - 0.8
+     - 15625
+     - 15618
+     - 15007
+     - 14997
+     - 14015
+     - 14001
+   * - 0.9
+     - 30285
+     - 30231
+     - 27906
+     - 27838
+     - 24704
+     - 24632
+
+Above 10 Hz the model is within 1 % of the transistors. Below it the
+resistor's R0 exceeds 10 GOhm, where ngspice's gmin and the resistor's own
+feedthrough capacitance bear on the transistors' AC figure and the model's
+swing table is read from a triangle capped at 0.2 s, so the two part by up
+to 35 %. From 0 to 70 C f0 moves by a factor of 1.8 near 1 kHz, 2.6 at
+vtune = 0.5 V and 0.8 at 0.9 V. A system that sets f0 open loop from a
+tuning word needs a temperature term.
+
+.. image:: tuning.png
+
+.. image:: model_tuning.png
+
+7 Responses
+===========
+
+The responses at tt with f0 tuned to 1 kHz come from ``signoff sim
+sweeps/plots.toml plot_response`` on the extracted core (search ended at
+999.2 Hz, vtune = 0.5689 V). hp peaks at +1.12 dB near 1.41 kHz, lp at
++1.22 dB near 708 Hz, and bp is -0.04 dB at 1 kHz. At 100 kHz bp and lp
+level off at -35 and -71 dB, above the ideal slopes, through the
+summing network's and the integrators' feedthrough.
+
+.. image:: response.png
+
+8 Distortion
+============
+
+The THD map is lp THD of the real-number model at tt (``make
+model-sweeps``, model characterised by ``signoff sim sweeps/plots.toml
+model --corner tt_27c``) for tones of 25 to 200 mV peak, with f0 at the
+transistors' 1 kHz setting. The transistors were run at five of its points.
+
+.. list-table:: lp THD (%), f0 = 1 kHz, tt
+   :header-rows: 1
+
+   * - Tone
+     - model
+     - transistors, extracted core
+   * - 50 mV, 1 kHz
+     - 0.067
+     - 0.305
+   * - 100 mV, 500 Hz
+     - 0.101
+     - 0.459
+   * - 100 mV, 1 kHz
+     - 0.333
+     - 0.408
+   * - 100 mV, 2 kHz
+     - 0.119
+     - 0.293
+   * - 200 mV, 1 kHz
+     - 0.832
+     - 0.848
+
+The transistor column comes from ``signoff sim sweeps/plots.toml
+thd_points --corner tt_27c`` (tuned to 999.2 Hz at vtune = 0.5689 V). The
+model agrees near f0 at 100 and 200 mV, where the resistor's swing sets the
+distortion. Away from that it reads 2.5 to 5 times low: the transistors
+keep about 0.3 % at 50 mV and off f0, a floor that the model's swing table,
+read from a triangle on a 50 mV grid, does not hold. The map is therefore a
+lower bound on the transistors' THD below 100 mV and off f0, and the THD
+row of section 4 stands on the transistors alone.
+
+.. image:: model_thd.png
+
+9 Noise
+=======
+
+The input-referred noise density at tt with f0 = 1 kHz comes from ngspice
+.noise on the extracted core (``signoff sim sweeps/plots.toml plot_noise``).
+It is referred through lp, so it rises above f0 where the low-pass gain
+falls. At 1 kHz it is 1.2 uV/sqrt(Hz), 1.5 uV/sqrt(Hz) at 100 Hz and
+3.3 uV/sqrt(Hz) at 10 Hz. Integrated from 1 Hz to 1 kHz it is the 42.7 uV
+of section 4.
+
+.. image:: noise.png
+
+10 Supply rejection
+===================
+
+The table compares VDD to lp rejection of the transistors (psrr bench of
+``signoff run signoff/khn.toml``, extracted core) with the model's, from
+the model bench of the same configuration, both with f0 = 1 kHz and a
+ripple on vdd alone.
+
+.. list-table:: VDD to lp rejection (dB)
+   :header-rows: 1
+
+   * - Frequency
+     - tt, transistors
+     - tt, model
+     - ss_cold, transistors
+     - ss_cold, model
+     - ff_hot, transistors
+     - ff_hot, model
+   * - 1 kHz
+     - 56.0
+     - 60.4
+     - 56.6
+     - 61.4
+     - 55.1
+     - 59.3
+   * - 100 kHz
+     - 27.6
+     - 27.6
+     - 27.1
+     - 29.0
+     - 27.8
+     - 26.4
+
+In the model the supply enters where it does in the circuit: through vcm
+(the buffer's supply gain), at each amplifier's own output (its open-loop
+supply gain, which the loop around it divides down) and through vqfg into
+the resistors, never as one term at hp. At 100 kHz the model is within 2 dB of the
+transistors at each corner. At 1 kHz it reads 4 to 5 dB better, because the
+drawn OTA's input coupling to its mirror nodes (design failures record,
+section 1.21) is not in the model's single-pole amplifier.
+
+11 Real-number model
+====================
+
+model/khn_model.sv is the filter in synthesisable-style SystemVerilog with
+real ports, stepped once a clock at a fixed step. Its parameters are
+written by model/characterise.tcl (the model bench) into khn_params.svh in
+the bench's run folder, from block simulations at the same corner.
+
+.. list-table:: Model ports
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - clk
+     - logic
+     - one step of T_STEP seconds a rising edge
+   * - precharge
+     - logic
+     - gates follow vqfg while high and hold once low
+   * - vin, vref, vdd, vtune
+     - real, V
+     - the filter's inputs
+   * - hp, bp, lp, vcm
+     - real, V
+     - the filter's outputs
+
+The parameters and the blocks that give them are listed below.
+
+.. list-table:: Model parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - vq(vtune), R0(vtune), C_ft(vtune)
+     - tune_generator and one extracted qfg_resistor, op and AC at 1 kHz with
+       b at vcm, vtune from 0 to 0.9 V in 50 mV steps
+   * - R(v) / R0 at each 0.1 V of vtune
+     - the same resistor after a release, two periods of a +/-0.3 V triangle,
+       rising and falling branches averaged
+   * - A0, GBW, offset, open-loop supply gain
+     - extracted miller_ota, loop closed at DC only, biased from bias_mirror
+   * - vcm offset and supply gain
+     - cm_buffer
+   * - vqfg and released gate supply gains
+     - tune_generator and the resistor's gates, AC from vdd
+   * - r_in, r_fb, r_lp, r_bp, r_cm
+     - the summing network read from khn_filter
+   * - C_int
+     - every capacitor between x1 and bp of the simulated core, which adds
+       0.24 pF of wiring to the 4.98 pF of MIM units on the extracted core
+
+Its agreement with the transistors comes from the model bench of
+``signoff run signoff/khn.toml``: the transistors' vtune for f0 = 1 kHz is
+found by the AC search of the whole filter, the model is run in Icarus at
+that vtune with 10 mV tones, and its f0 is where its |hp| = |lp|.
+
+.. list-table:: Model against transistors at f0 = 1 kHz
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f0 error (%)
+     - at most 5
+     - 0.08
+     - 0.07
+     - 0.04
+   * - model Q
+     - 0.9 to 1.1
+     - 1.010
+     - 1.010
+     - 1.009
+   * - model lp THD, 100 mV at 1 kHz (%)
+     -
+     - 0.33
+     - 0.35
+     - 0.47
+
+The transistors' THD at the same point is 0.41, 0.35 and 0.79 % (section
+4), so the model reads low at ff_hot, where the extracted resistor's HD2 is
+largest. The model leaves out the gates' leak, so it shows neither the drift of
+section 5 nor the level-dependent f0 of a released gate under large
+swings. Its amplifiers have one pole. Its first integrator uses the
+summer's output of the step before, which raises its Q by about 0.3 % at a
+thousand steps a period.
+
+12 Layout
+=========
+
+The core measures 267.6 by 108.5 um (29,121 um^2) against a goal of
+30,000 um^2. The two QFG resistors sit over the OTA column on the left and
+the common-centroid C_int array with its dummy ring on the right, all
+inside one p+ guard ring. ``signoff run signoff/khn_core.toml`` finds zero
+DRC errors in Magic and KLayout and an LVS match for khn_core,
+qfg_resistor and miller_ota. The picture is made by ``make plots`` from
+build/gds/khn_core.gds.
+
+.. image:: khn_core_layout.png
+
+13 Mismatch
+===========
+
+The mismatch figures are 30 fixed-seed samples at tt.
+
+.. list-table:: Mismatch, tt
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - mean -3 sigma to mean +3 sigma
+     - Run
+   * - lp offset from vref (mV)
+     - -20 to 20
+     - -9.7 to 9.3
+     - offset bench, extracted core
+   * - Q at f0 = 1 kHz
+     - 0.9 to 1.1
+     - 0.961 to 1.042
+     - q_mismatch bench, extracted core
+   * - integrator 1 against 2, unity-gain frequency (%)
+     - -2 to 2
+     - 0.21 (tt), 0.19 (ss_cold), 0.25 (ff_hot)
+     - core_match bench of signoff/khn_core.toml, extracted core, no
+       mismatch samples
+
+14 Open items
+=============
+
+The items below are not met. They are listed in signoff/pending with their
+figures.
+
+.. list-table:: Open items
+   :header-rows: 1
+
+   * - Item
+     - Figure
+     - Status
+   * - f0 once the gates settle under a sustained 100 mV tone, within 5 %
+     - -9.0 % (tt), -16.1 % (ss_cold), -6.4 % (ff_hot), extracted core
+     - missed after three recorded attempts and the release-dummy
+       rebalance
+   * - VDD rejection at 100 kHz, 30 dB (stretch)
+     - 27.1 dB at worst (ss_cold), extracted core
+     - missed, gates nothing

@@ -54,7 +54,7 @@ low). Offset and Q under mismatch are 30 fixed-seed samples at tt.
 | supply power (uW) | at most 300 | 186 | | | met |
 | LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.16, -0.01, -0.18 | -0.01, -0.01, -0.11 | 0.20, -0.03, -0.33 | met |
 | least phase margin of the loops (deg) | at least 60 | 68.8 | 69.1 | 67.1 | met |
-| model against transistors, f0 (%) | at most 5 | | | | not built |
+| model against transistors, f0 (%) | at most 5 | 0.08 | 0.07 | 0.04 | met |
 | VDD rejection at 100 kHz (dB), stretch | at least 30 | 27.6 | 27.1 | 27.8 | missed |
 | f0 at vtune = 0 (Hz), stretch | at most 1 | 0.35 | 0.29 | 0.79 | met |
 
@@ -71,6 +71,7 @@ They come from the same run.
 | f0 change after an overload and a precharge pulse (%) | -5 to 5 | +0.12 | +0.05 | +0.00 | met |
 | LP, BP, HP gain at 100 Hz after a retune and a pulse (dB) | -1 to 1 | 0.22, -0.04, -0.39 | 0.19, -0.03, -0.35 | 0.19, -0.04, -0.36 | met |
 | f0 once the gates settle under a 100 mV tone (%) | -5 to 5 | -9.0 | -16.1 | -6.4 | missed |
+| Q of the real-number model at 1 kHz | 0.9 to 1.1 | 1.010 | 1.010 | 1.009 | met |
 
 The least phase margin covers the summer, both integrators, the
 common-mode buffer and the tuning generator's loop (74.9 degrees at worst,
@@ -96,10 +97,21 @@ on the right, all inside one p+ guard ring.
 
 ![khn_core layout](doc/khn_core_layout.png)
 
+The real-number model (model/khn_model.sv, run in Icarus Verilog) takes
+its parameters from block simulations that the model bench makes at each
+corner, and its f0 agrees with the transistors' within 0.08 %. Three planted
+faults are caught: the release dummies gated from precharge (row
+release_step), a C_int unit wired to the wrong integrator (LVS of the
+core) and one r_cm unit shorted, which the model's Q row shows.
+
 The rectification row is missed and stays on the list of open items in
-`signoff/pending`, with the real-number model, the datasheet and the fault
-that must move a figure of the model. The design records are in
+`signoff/pending`. The datasheet, doc/datasheet.rst, gives the pins, the
+operating rules, the characteristics at each corner, the tuning curve at
+0, 27 and 70 C, the THD map and the model. The design records are in
 doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
+
+There is no logic in this design, so it has no OpenROAD flow and no logic
+bench.
 
 ## 3 Use
 
@@ -116,12 +128,19 @@ The project's tests and the sign-off of every configuration in `signoff/`:
     make check
 
 Both need `signoff`, the project's sign-off command, on the PATH, with
-ngspice, xschem, Magic, netgen, KLayout and the sky130A kit under
-`$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit
+under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `.ci/run` builds the netlists and the layout from source, runs both
 commands' checks and prints the pending list; on this machine's 8 cores it
 took 137 s (2.3 minutes) from an empty HOME, within the aim of 30 minutes.
+
+The datasheet's plots are made outside CI, from runs whose tables stay in
+build: `make plots-sim` (responses, noise and the tuning curve of the
+transistors), `make model-sweeps` (the model's tuning curve at three
+temperatures and its THD map) and `make plots` (the layout). The gnuplot
+targets install Debian's gnuplot-nox when it is missing, and fail plainly
+when they cannot.
 
 ## 4 Repository
 
@@ -135,6 +154,7 @@ The project is laid out by view, one block a file.
 | bench | one ngspice deck for each bench, and the shared fixture and tuning search |
 | scripts | Tcl: phase margin from loop gains, the probed copy of the netlist, the rectification solve; the layout picture (KLayout, Python) |
 | signoff | khn.toml, the locked khn.limits.toml, khn_core.toml and pending |
-| sweeps | crossings.toml, the corner crossings run outside CI (`make crossings`) |
-| doc | design review record, design failures, sweeps, the layout picture |
+| sweeps | crossings.toml, the corner crossings run outside CI (`make crossings`), and plots.toml, the runs behind the datasheet's plots (`make plots-sim`, `make model-sweeps`) |
+| model | real-number model, its testbench, its characterisation bench and its sweeps |
+| doc | datasheet, design review record, design failures, sweeps, plots |
 | tests | the project's own tests, their cases and the planted faults |
