@@ -372,12 +372,15 @@ transistors' 1 kHz setting. The transistors were run at five of its points.
 
 The transistor column comes from ``signoff sim sweeps/plots.toml
 thd_points --corner tt_27c`` (tuned to 999.2 Hz at vtune = 0.5689 V). The
-model agrees near f0 at 100 and 200 mV, where the resistor's swing sets the
-distortion. Away from that it reads 2.5 to 5 times low: the transistors
-keep about 0.3 % at 50 mV and off f0, a floor that the model's swing table,
-read from a triangle on a 50 mV grid, does not hold. The map is therefore a
-lower bound on the transistors' THD below 100 mV and off f0, and the THD
-row of section 4 stands on the transistors alone.
+model agrees near f0 at 100 and 200 mV. Below 100 mV and off f0 it reads
+2.5 to 5 times low. The transistors' THD at 1 kHz falls about as the
+amplitude below 50 mV (0.19 % at 25 mV and 0.09 % at 10 mV, the same deck
+with those amplitudes, where a 0.2 us step moved the 100 mV figure by
+0.25 %), so it is a second-order term of the resistor near zero swing. The
+model's swing table is read from a +/-0.3 V triangle on a 50 mV grid and
+holds that term too small. The map is therefore a lower bound on the
+transistors' THD below 100 mV and off f0, and the THD row of section 4
+stands on the transistors alone.
 
 .. image:: model_thd.png
 

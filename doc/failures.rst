@@ -351,7 +351,10 @@ function. The declarations now stand at the top of the function.
 At tt the model's lp THD matches the transistors near f0 at 100 and
 200 mV (0.33 against 0.41 %, 0.83 against 0.85 %) but reads 0.07 % at
 50 mV where the transistors give 0.31 %, and 2.5 to 4.5 times low at 500 Hz
-and 2 kHz. The transistors hold a floor of about 0.3 % that the swing
-table, read from a +/-0.3 V triangle on a 50 mV grid, does not carry. It is
-recorded as a limit of the model in the datasheet, and the THD row stays
-on the transistors.
+and 2 kHz. Below 50 mV the transistors' THD falls about as the amplitude
+(0.19 % at 25 mV, 0.09 % at 10 mV), and a 0.2 us step changes it by under
+0.3 %, so it is the resistor's even-order term near zero swing and not the
+transient's own floor. The swing table, read from a +/-0.3 V triangle on a
+50 mV grid and normalised to its slope at +/-50 mV, holds that term 2.5
+times too small. It is recorded as a limit of the model in the datasheet,
+and the THD row stays on the transistors.
