@@ -155,7 +155,10 @@ core and of the model. The findings are listed below with the same columns.
      - An anti-series leak of ten times the junctions' small-signal leak
        still leaves about -13 % at ss_cold.
      - medium
-     - Not tried yet. The case is taken up once the specification stands.
+     - Tried as the fourth attempt, on the schematic: no pair of equal
+       devices gives both the conductance and an odd current, and the
+       pair's common node follows the gate only by capacitive division at
+       1 kHz (design failures record, section 1.28). Not mended.
      - row rectification (pending)
    * - 12.6
      - The tuning generator's loop margin is not shown.

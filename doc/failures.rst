@@ -358,3 +358,45 @@ transient's own floor. The swing table, read from a +/-0.3 V triangle on a
 50 mV grid and normalised to its slope at +/-50 mV, holds that term 2.5
 times too small. It is recorded as a limit of the model in the datasheet,
 and the THD row stays on the transistors.
+
+1.28 Anti-series leak on each gate (fourth attempt)
+---------------------------------------------------
+
+A leak of two equal devices in anti-series between each gate and vqfg was
+tried on a copy of the schematic, sized from the existing junctions' leak
+under the 0 C gate swing (71 to 77 mV peak). At ss_cold the junctions give
+4.9e-15 S at zero and 1.6e-14 S under the swing, so a -5 % drift needs a
+pair of about 3e-13 S small-signal conductance. The candidates failed as
+follows (leak sweeps at ss_cold, schematic):
+
+1. Two diode_pw2nd_05v5 back to back on one p-well: ngspice finds the
+   common node singular at every gmin, beside fA junctions.
+2. An off pfet on a floating n-well: 3e-16 S, a thousand times short, and
+   not odd (+8.3e-17 against -1.1e-17 A at +/-0.1 V).
+3. An nfet on a floating body with its gate on vss: not odd (-1.95e-14
+   against +1.9e-15 A at +/-0.1 V).
+4. An nfet with its gate on its own p-well in deep n-well (W = 2 um,
+   L = 0.5 um a gate): odd in DC (-4.63e-13 against +4.61e-13 A at
+   +/-0.1 V for W/L = 80), but the rectify bench's leak sweep did not
+   converge at any gmin of its list (447 of 501 points failed at ss_cold,
+   201 at tt), so it gave no figure.
+
+The pair also fails in principle at 1 kHz. Its common node is held by fA
+currents, with a time constant of seconds at ss_cold, so it follows the
+gate only by capacitive division, and the pair is odd only if that node
+carries exactly half of the gate's swing. An AC run of one device gave
+0.54 of the swing (0.24 with an estimated 5 fF from the p-well to the deep
+n-well), and an estimate with exponential elements gives about 3 mV and
+18 mV of rectification for the two, against a budget of 1.7 mV. A DC leak
+sweep cannot see this. At ff_hot a pair that dominated the junctions would
+need about 7e-10 S, which puts the gate's coupling corner near 90 Hz,
+above the 10 Hz end of the tuning range. The row stays pending. The tub
+driven by a follower of the gates' mean is the approach left.
+
+The trial also found that the rectify bench cannot run on the schematic
+(``--schematic``): its gate probes name the extracted core's flat nets
+(xdut.xcore.xr1_g1), which a schematic netlist does not have, so ngspice
+stops on the first probe. The schematic figures of 1.13 (-0.6, -10.9 and
++1.3 %) predate the flat probes; the trial's copy, with the probes chosen
+from the netlist, gave -0.7, -11.0 and +1.3 %. The sign-off runs the bench
+on the extracted core only, where it measures.

@@ -113,6 +113,12 @@ doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
 There is no logic in this design, so it has no OpenROAD flow and no logic
 bench.
 
+`signoff run --release` was run on both configurations at the commit that
+added the datasheet. signoff/khn_core.toml ended in SIGNOFF PASS.
+signoff/khn.toml ended in SIGNOFF FAIL, because a release allows no open
+item and the rectification row is missed (-16.1 % at ss_cold, extracted
+core) after four recorded attempts. No release is cut while it stands.
+
 ## 3 Use
 
 The main job runs every bench of the filter at typical and prints its
