@@ -139,7 +139,7 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is sign
 off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `.ci/run` builds the netlists and the layout from source, runs both
 commands' checks and prints the pending list; on this machine's 8 cores it
-took 137 s (2.3 minutes) from an empty HOME, within the aim of 30 minutes.
+took 333 s (5.6 minutes) from an empty HOME, within the aim of 30 minutes.
 
 The datasheet's plots are made outside CI, from runs whose tables stay in
 build: `make plots-sim` (responses, noise and the tuning curve of the
