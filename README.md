@@ -113,8 +113,8 @@ doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
 There is no logic in this design, so it has no OpenROAD flow and no logic
 bench.
 
-`signoff run --release` was run on both configurations at the commit that
-added the datasheet. signoff/khn_core.toml ended in SIGNOFF PASS.
+`signoff run --release` was run on both configurations at commit 0b8d4c3,
+whose circuits, benches and model are those of this tree. signoff/khn_core.toml ended in SIGNOFF PASS.
 signoff/khn.toml ended in SIGNOFF FAIL, because a release allows no open
 item and the rectification row is missed (-16.1 % at ss_cold, extracted
 core) after four recorded attempts. No release is cut while it stands.
