@@ -2,8 +2,8 @@
 # Makefile   Netlists, simulations and checks of the KHN filter
 # ==============================================================================
 
-CELLS    := miller_ota qfg_resistor tune_generator cm_buffer bias_mirror
-BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch rectify overload retune model
+CELLS    := miller_ota qfg_resistor gate_bias cm_buffer bias_mirror
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch guard_mismatch tracking rectify rectify_mains overload retune model
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
@@ -40,9 +40,9 @@ build/lvs/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/lvs $<
 	@test -s $@ || { echo "xschem wrote no LVS netlist for $<"; exit 1; }
 
-$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/tune_generator.spice scripts/probe_netlist.tcl
+$(PROBED): netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/gate_bias.spice scripts/probe_netlist.tcl
 	@mkdir -p build/stability
-	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/tune_generator.spice $@
+	tclsh scripts/probe_netlist.tcl netlist/khn_core.spice netlist/khn_filter.spice build/netlist/cm_buffer.spice build/netlist/gate_bias.spice $@
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -12,7 +12,7 @@ rref   vsrc   vref   10k
 ibias  0      ibias  {ibias}
 
 * ib from the bias mirror, as in the filter; its other outputs idle
-xbias  vdd    0      ibias  ib_sum ib_int1 ib_int2 ib ib_tune bias_mirror
+xbias  vdd    0      ibias  ib_sum ib_int1 ib_int2 ib ib_gb1 ib_gb2 bias_mirror
 
 * ------------------------------------------------------------------------------
 * Buffer and its load

@@ -3,18 +3,19 @@
 * The core is closed into the state-variable loop by a summer of the same
 * parts as the filter's (a miller_ota and the res_high_po network of
 * khn_filter), while bench sources stand in for the common-mode buffer, the
-* tuning generator and the bias mirror. vqfg is bisected for f0 = 1 kHz, and
-* one AC point at f0 gives each integrator's unity-gain frequency as
-* f |out / in|: psi_1 from hp to bp and psi_2 from bp to lp. A layout
-* asymmetry between the two integrators moves their ratio, the tuning does
-* not.
+* two gate_bias cells and the bias mirror. Each guard node carries its gate's
+* ideal waveform, vq + w_k (v(a) - vcm), with a = hp for resistor 1 and bp
+* for resistor 2. vq is bisected for f0 = 1 kHz, and one AC point at f0 gives
+* each integrator's unity-gain frequency as f |out / in|: psi_1 from hp to bp
+* and psi_2 from bp to lp. A layout asymmetry between the two integrators
+* moves their ratio, the tuning does not.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
 
 vdd       vdd       0 {vdd}
 vcm_src   vcm_src   0 {vref}
-vq_src    vq_src    0 0.265
+vq_src    vq        0 0.265
 vin_src   vin_src   0 dc {vref} ac 1
 vpre      pre_src   0 0
 
@@ -23,11 +24,20 @@ vpre      pre_src   0 0
 * ------------------------------------------------------------------------------
 rvin  vin_src vin       1k
 rvcm  vcm_src vcm       1k
-rvq   vq_src  vqfg      10k
 rpre  pre_src precharge 100
 isum  vdd ib_sum  {ibias}
 iint1 vdd ib_int1 {ibias}
 iint2 vdd ib_int2 {ibias}
+
+* ------------------------------------------------------------------------------
+* Guard nodes, gate weights 7/9, 4/9 and 1/9 of the resistor's input
+* ------------------------------------------------------------------------------
+evg11 r1vg1 0 vol='v(vq) + 7/9 * (v(hp) - v(vcm))'
+evg12 r1vg2 0 vol='v(vq) + 4/9 * (v(hp) - v(vcm))'
+evg13 r1vg3 0 vol='v(vq) + 1/9 * (v(hp) - v(vcm))'
+evg21 r2vg1 0 vol='v(vq) + 7/9 * (v(bp) - v(vcm))'
+evg22 r2vg2 0 vol='v(vq) + 4/9 * (v(bp) - v(vcm))'
+evg23 r2vg3 0 vol='v(vq) + 1/9 * (v(bp) - v(vcm))'
 
 * ------------------------------------------------------------------------------
 * Summer, as in khn_filter
@@ -53,7 +63,8 @@ xrcm3 rcm2 sp   0 sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * ------------------------------------------------------------------------------
 * Core and output loads
 * ------------------------------------------------------------------------------
-xcore vdd 0 hp bp lp vcm vqfg precharge ib_int1 ib_int2 khn_core
+xcore vdd 0 hp bp lp vcm precharge ib_int1 ib_int2
++ r1vg1 r1vg2 r1vg3 r2vg1 r2vg2 r2vg3 khn_core
 clp lp 0 1p
 cbp bp 0 1p
 chp hp 0 1p
@@ -61,9 +72,9 @@ chp hp 0 1p
 .control
 
 * ------------------------------------------------------------------------------
-* vqfg for f0 = 1 kHz
+* vq for f0 = 1 kHz
 * ------------------------------------------------------------------------------
-* f0 is where |hp| = |lp|. It falls as vqfg rises, and the measure misses
+* f0 is where |hp| = |lp|. It falls as vq rises, and the measure misses
 * while the crossing is outside the sweep (listed in may_fail).
 let f0_target = 1000
 let vq_low = 0.0
@@ -102,7 +113,7 @@ end
 
 * A search that did not reach 1 kHz within 1 % must void the run.
 if abs(f0_found / f0_target - 1) > 0.01
-  echo core_match: the vqfg search ended at $&f0_found Hz, run void
+  echo core_match: the vq search ended at $&f0_found Hz, run void
   quit 1
 end
 
@@ -119,10 +130,10 @@ if psi_2 < 1e-6
   echo core_match: no signal at lp, run void
   quit 1
 end
-let core_vqfg_v = vq_found
+let core_vq_v = vq_found
 let core_f0_hz = f_point
 let core_ratio_pct = 100 * (psi_1 / psi_2 - 1)
-echo core_vqfg_v = $&core_vqfg_v
+echo core_vq_v = $&core_vq_v
 echo core_f0_hz = $&core_f0_hz
 echo core_ratio_pct = $&core_ratio_pct
 .endc

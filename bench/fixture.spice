@@ -26,3 +26,12 @@ ibias 0 ibias {ibias}
 clp lp 0 1p
 cbp bp 0 1p
 chp hp 0 1p
+
+* ------------------------------------------------------------------------------
+* Operating-point guess
+* ------------------------------------------------------------------------------
+* The loop's DC is held only by the QFG resistors, whose gates follow the
+* outputs through gate_bias, and ngspice's first operating point can settle
+* on a false state with bp some 0.2 V high. Starting the three outputs at the
+* reference finds the state that a transient from the supply ramp reaches.
+.nodeset v(hp)={vref} v(bp)={vref} v(lp)={vref}

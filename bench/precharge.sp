@@ -1,13 +1,13 @@
-* precharge.sp   QFG gates against vqfg after precharge from a supply ramp
+* precharge.sp   QFG gates against their guard nodes after a supply ramp
 * ==============================================================================
 * vdd ramps from 0 in 100 us with precharge high beside it and precharge
 * falls at 300 us with vin at vref, at vtune = 0 and at 0.9 V. Every gate is
-* compared with vqfg just before release. At vtune = 0 the tuning generator
-* runs on picoamperes and vqfg is still creeping at release, which the bench
-* prints as vqfg_drift_mv. The loop is far from settled there (f0 below
-* 1 Hz), so the gates' move after release is printed as release_move_low_mv
-* and not judged. At 0.9 V the loop has settled and each gate's step at
-* release is the switch's charge less that of its dummy.
+* compared with its own guard node just before release. At vtune = 0 the
+* gate_bias replicas run on picoamperes and the guards are still creeping at
+* release, which the bench prints as guard_drift_mv. The loop is far from
+* settled there (f0 below 1 Hz), so the gates' move after release is printed
+* as release_move_low_mv and not judged. At 0.9 V the loop has settled and
+* each gate's step at release is the switch's charge less that of its dummy.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u

@@ -1,19 +1,25 @@
 * qfg_swing.sp   Swing sweep of one QFG resistor at the 1 kHz bias
 * ==============================================================================
 * The resistor carries a 100 mV peak sine at 1 kHz from a driven end to a
-* held one, with precharge released first. ngspice's fourier gives the
-* harmonics of the current over the last period.
+* held one, with precharge released first. Each guard node carries its
+* gate's ideal waveform, vq + w_k (v(a) - vref), as the ladder of gate_bias
+* would. ngspice's fourier gives the harmonics of the current over the last
+* period.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
-.param vqfg_bias=0.2651
+.param vq_bias=0.2651
 .param amplitude=0.1
 
 *===============================================================================
-* Supply, gate bias and precharge
+* Supply, guard nodes and precharge
 *===============================================================================
+* Gate weights 7/9, 4/9 and 1/9 of the drive, b being held at vref
 vdd        vdd   0     {vdd}
-vqfg       vqfg  0     {vqfg_bias}
+vq         vq    0     {vq_bias}
+evg1       vg1   0     vol='v(vq) + 7/9 * (v(a) - vref)'
+evg2       vg2   0     vol='v(vq) + 4/9 * (v(a) - vref)'
+evg3       vg3   0     vol='v(vq) + 1/9 * (v(a) - vref)'
 vprecharge pre0  0     pwl(0 {vdd} 100u {vdd} 100.001u 0)
 rprecharge pre0  pre   100
 
@@ -25,7 +31,7 @@ vsine      a1    a0    sin(0 {amplitude} 1k 200u)
 rdrive     a1    a     1k
 vground    b     0     {vref}
 
-x1 a b vqfg pre vdd 0 qfg_resistor
+x1 a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
 
 * The resistor current is a few nA, so abstol is lowered. Gear integration is
 * used because trapezoidal ringing in the source currents swamps the harmonics.
@@ -36,16 +42,17 @@ x1 a b vqfg pre vdd 0 qfg_resistor
 *===============================================================================
 * 1 kHz bias at this corner
 *===============================================================================
-* vqfg_bias is the tt value. The gate bias is bisected from it to R = 32 MOhm
-* with the gates held at vqfg, so every corner is judged at its own 1 kHz bias.
+* vq_bias is the tt value. The guards' DC is bisected from it to R = 32 MOhm
+* with the gates held on their guard nodes, so every corner is judged at its
+* own 1 kHz bias.
 setplot const
 let target = 32
-let low = @vqfg[dc] - 0.15
-let high = @vqfg[dc] + 0.15
+let low = @vq[dc] - 0.15
+let high = @vq[dc] + 0.15
 let step = 0
 while step < 18
   let middle = (low + high)/2
-  alter vqfg dc = middle
+  alter vq dc = middle
   dc vdrive 0.899 0.901 0.002
   let resistance = (v(a)[1] - v(a)[0]) / (i(vground)[1] - i(vground)[0]) / 1e6
   set found = $&resistance
@@ -60,11 +67,11 @@ while step < 18
   let step = step + 1
 end
 
-alter vqfg dc = middle
+alter vq dc = middle
 dc vdrive 0.899 0.901 0.002
 let qfg_r_mohm = (v(a)[1] - v(a)[0]) / (i(vground)[1] - i(vground)[0]) / 1e6
-let qfg_vqfg_v = middle
-print qfg_vqfg_v qfg_r_mohm
+let qfg_vq_v = middle
+print qfg_vq_v qfg_r_mohm
 
 * A search that did not reach 32 MOhm must stop the run, not judge another bias.
 if abs(qfg_r_mohm / target - 1) > 0.01

@@ -19,7 +19,7 @@ vin_src   vin_src   0 dc {vref} ac 1 sin({vref} {tone} {f_tone} 25m)
 vtune_src vtune_src tune_step dc 0.45
 vretune   tune_step 0         dc 0 pulse(0 0 4m 1u 1u 1 2)
 
-* precharge: start-up, then 20 ms from 4.1 ms, which covers vqfg's move (about
+* precharge: start-up, then 20 ms from 4.1 ms, which covers the guard nodes' move (about
 * 1 ms) and the settling of the loop at 100 Hz
 vpre      pre_src   pre_pulse dc 0 pwl(0 0 100u {vdd} 3m {vdd} 3.000001m 0)
 vrepre    pre_pulse 0         dc 0 pulse(0 {vdd} 4.1m 1n 1n 20m 1)

@@ -219,3 +219,103 @@ core and of the model. The findings are listed below with the same columns.
        filter's netlist, and the model's Q is held to the specification's
        Q range.
      - row model_q; planted fault r_cm_unit_shorted
+
+3 Findings after the drawn core and the model
+=============================================
+
+The drawn core, the model and the datasheet met every locked row on the
+extracted core, with the rectification row missed. The netlists, the layout
+picture, the model and the datasheet were then read, checks were rerun on
+the extracted core, and the plan of the signal-referred gate bias (the
+architecture's section 10) was read against them. The findings are listed
+below with the same columns.
+
+.. list-table:: Findings after the drawn core and the model
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13.1
+     - Rectification row on the extracted core: f0 -9.0 % (tt), -16.1 %
+       (ss_cold), -6.4 % (ff_hot) once the gates settle under a 100 mV
+       tone at f0 = 1 kHz, after four attempts on a switch that returns to
+       vqfg.
+     - high
+     - Signal-referred gate bias. Each gate's switch, its p-well and deep
+       n-well, the release dummy's p-well and the complementary pfet's
+       n-well return to a guard node of that gate's own, a ladder tap of
+       gate_bias that carries the gate's ideal waveform (taps at 7/9, 4/9
+       and 1/9 of the input's swing).
+     - rows rectification and rectification_mains (f0 = 10 Hz, 100 mV at
+       50 Hz), every corner
+   * - 13.2
+     - A 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stored the
+       tone: f0 +47.6 % and -32.3 % (released at two phases, tt).
+     - high
+     - The pulse now sets each gate to its guard node, so only the guard's
+       tracking error and the release step are stored.
+     - figures refresh_peak_pct and refresh_zero_pct (bench tracking, no
+       limit); datasheet section 5
+   * - 13.3
+     - The switch's source and p-well follow the guard while its gate sits
+       at vss, so its channel leak is modulated by the signal and the gate
+       settles at about 0.77 of the tracking error.
+     - high
+     - In hold the switch's gate is pulled onto its own guard node by a
+       hold nfet in the same tub (MH), with a pull-up to vdd (MU) during
+       precharge. The leak sweep of the rectify bench runs against the
+       gate's and the guard's level.
+     - rows rectification and rectification_mains
+   * - 13.4
+     - The guards cannot follow the gates below about 0.07 V, where a
+       follower's sink stops.
+     - high
+     - The largest swing at which every gate stays within 7 mV of its
+       guard, at the vtune for 10 kHz, is printed and stated as an
+       operating limit (datasheet section 5).
+     - figure guard_swing_limit_mv (bench tracking)
+   * - 13.5
+     - A level shifter running class A on I_t lags and rectifies at 20 f0
+       and recovers slowly from an overload.
+     - medium
+     - Each replica is sixteen QFG units at sixteen times I_t. Its
+       compensation (1.8 pF with a series 70 kOhm) returns to the
+       replica's own source, so the replica's drain carries no signal
+       current. The loops are probed at vtune = 0.9 V and at 10 Hz with
+       precharge high and low.
+     - row stability (sixteen gate_bias loops); row guard_tracking; row
+       overload
+   * - 13.6
+     - Ladders that return to tune_generator's output feed signal current
+       into a node held by a 1 uA follower.
+     - medium
+     - Both ends of each ladder are driven by gate_bias's own matched
+       replicas, one on the resistor's input and one on vcm. The replica on
+       vcm holds the tuning law, so tune_generator is no longer needed and
+       is removed.
+     - row guard_tracking; row release_step
+   * - 13.7
+     - With unit-size replicas the two resistors' guards differ by about
+       2.9 mV at 3 sigma.
+     - medium
+     - Sixteen-unit replicas and eight-device stacks. The row takes each
+       guard from its own resistor's input, which is what sets the unit's
+       drive.
+     - row guard_mismatch (30 seeds at tt); row q_mismatch
+   * - 13.8
+     - The stretch rejection at 100 kHz has no recorded attempt.
+     - medium
+     - Not taken up in this step. Listed under the project's own key in the
+       pending list with its figure.
+     - row psrr_100k (stretch)
+   * - 13.9
+     - The rectify bench could not run on the schematic, because its probes
+       named the extracted core's flat nets.
+     - low
+     - The probes are chosen from the netlist in use, and a netlist with
+       neither form fails.
+     - bench rectify with and without ``--schematic``

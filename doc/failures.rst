@@ -400,3 +400,70 @@ stops on the first probe. The schematic figures of 1.13 (-0.6, -10.9 and
 +1.3 %) predate the flat probes; the trial's copy, with the probes chosen
 from the netlist, gave -0.7, -11.0 and +1.3 %. The sign-off runs the bench
 on the extracted core only, where it measures.
+
+1.29 Guard drops of resistor 2 at the OTA's Cc plates
+-----------------------------------------------------
+
+The six guard nodes of the core leave on metal4 tracks in the channel above
+the OTA column, each dropping to its track on metal3 from its pin under the
+tub. Resistor 2's tracks were first placed 0.6 to 2.4 um above the upper
+OTA, since only they pass under the x1 stack in the gap. Their drops then
+came within 1.0 um of the OTA's Cc plates, which broke capm.11 (Magic) and
+capm.2b_a (KLayout). The tracks now lie 1.0 to 2.8 um above the OTA, which
+keeps each drop 1.4 um from the plates and every track clear of the x1
+stack.
+
+1.30 HD2 null with three tubs
+-----------------------------
+
+With the switch, the dummies and their wells on each gate's own guard node,
+the qfg_swing bench of signoff/khn_core.toml on the first extraction of the
+new cell gave HD2 of 0.58, 0.03 and 1.20 % at tt, ss_cold and ff_hot with
+ten B-side C_a units, which missed the 1 % row at ff_hot. Copies of that
+run separate two causes, either of which alone moves ff_hot from 0.9 % to
+about 1.2 %. With the guard sources held at their DC level and the hold
+pull-downs returned to vss instead of the guard nodes, the cell gives 0.25,
+0.30 and 0.90 %, as the single tub did (1.16). Holding the switch's gate on
+its guard node instead of vss gives 1.16 % at ff_hot, and the guards'
+waveform on the junctions with the pull-downs on vss gives 1.19 %. Further
+copies with C_a units added or removed gave the figures below.
+
+.. list-table:: HD2 against the C_a counts (qfg_swing, extracted resistor)
+   :header-rows: 1
+
+   * - A units
+     - B units
+     - tt (%)
+     - ss_cold (%)
+     - ff_hot (%)
+   * - 4
+     - 9
+     - 1.58
+     - 1.09
+     - 2.10
+   * - 4
+     - 10
+     - 0.58
+     - 0.03
+     - 1.20
+   * - 4
+     - 11
+     - 0.31
+     - 0.91
+     - 0.39
+   * - 3
+     - 9
+     - 0.21
+     - 0.89
+     - 0.57
+   * - 2
+     - 7
+     - 0.05
+     - 0.85
+     - 0.83
+
+Eleven B-side units are drawn, which fills the centre of each block and
+keeps the B units' centroid on that of the A units. The drawn cell gives
+0.34, 0.94 and 0.36 %, and 0.33, 0.93 and 0.37 % once the release dummies
+are 0.18 um long. From ten to eleven units the ss_cold figure rises and the
+ff_hot one falls, and none of the counts tried brings both below 0.8 %.

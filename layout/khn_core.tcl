@@ -341,12 +341,12 @@ pin vdd m3 [expr {$vdd_x - 0.5}] [expr {$vdd_bottom + 5.0}] [expr {$vdd_x + 0.5}
 # QFG resistors
 # ------------------------------------------------------------------------------
 # Pins from the cell's own origin: a (met2) and b (met3) at mid height,
-# vqfg, vdd and precharge (met3) on the bottom edge, vss (met1) along it.
+# vg1 to vg3 under their tubs and vdd and precharge (met3) on the bottom
+# edge, vss (met1) along it.
 
 set pin_y [expr {$qfg_y + 23.84}]
 set ota_top [expr {$ota1_y + $ota_height}]
 set track_vdd [expr {$ota_top + 0.75}]
-set track_vqfg [expr {$ota_top + 1.9}]
 set track_precharge [expr {$ota_top + 3.1}]
 set track_x1 [expr {$ota_top + 4.8}]
 set track_bp [expr {$ota_top + 6.4}]
@@ -373,17 +373,12 @@ rect m3 [expr {$column_right - 0.3}] [expr {$pin_y - 0.5}] [expr {$column_right 
 stack [expr {$column_right + 2.0}] $pin_y 3 4
 rect m4 [expr {$column_right + 1.6}] [expr {$pin_y - 0.4}] [expr {$cint(x2_bus) + 1.0}] [expr {$pin_y + 0.4}]
 
-# vqfg, precharge and vdd of both resistors
-rect m1 1.5 [expr {$track_vqfg - 0.3}] [expr {$qfg2_x + 64.5}] [expr {$track_vqfg + 0.3}]
+# precharge and vdd of both resistors
 rect m1 1.5 [expr {$track_precharge - 0.3}] [expr {$qfg2_x + 64.5}] [expr {$track_precharge + 0.3}]
-pin vqfg m1 2.0 [expr {$track_vqfg - 0.3}] 3.0 [expr {$track_vqfg + 0.3}]
 pin precharge m1 2.0 [expr {$track_precharge - 0.3}] 3.0 [expr {$track_precharge + 0.3}]
 foreach x [list $qfg1_x $qfg2_x] {
-    set pin_vqfg [expr {$x + 61.74}]
     set pin_vdd [expr {$x + 62.74}]
     set pin_precharge [expr {$x + 63.74}]
-    rect m3 [expr {$pin_vqfg - 0.2}] $track_vqfg [expr {$pin_vqfg + 0.2}] [expr {$qfg_y + 0.3}]
-    stack $pin_vqfg $track_vqfg 1 3
     rect m3 [expr {$pin_precharge - 0.2}] $track_precharge [expr {$pin_precharge + 0.2}] [expr {$qfg_y + 0.3}]
     stack $pin_precharge $track_precharge 1 3
     # The upper OTA's Cc plates lie just under its rail and keep met3 away,
@@ -394,6 +389,24 @@ foreach x [list $qfg1_x $qfg2_x] {
     rect m2 [expr {$pin_vdd - 0.2}] $track_vdd [expr {$pin_vdd + 0.2}] $drop
     via via1 $pin_vdd $track_vdd 0.4
     rect m1 [expr {$pin_vdd - 0.3}] [expr {$ota_top - 0.5}] [expr {$pin_vdd + 0.3}] $track_vdd
+}
+
+# Guard nodes on met4 tracks to the left edge, each dropping from its pin
+# on met3. Resistor 2's tracks pass under the x1 stack in the gap, and
+# their drops end 1.4 um above the upper OTA's Cc plates (capm.11).
+set guard_pins {2.5 26.68 50.86}
+foreach {resistor offsets} {
+    2 {1.0 1.9 2.8}
+    1 {3.7 4.6 5.5}
+} {
+    foreach pin $guard_pins offset $offsets gate {1 2 3} {
+        set x [expr {[set qfg${resistor}_x] + $pin}]
+        set y [expr {$ota_top + $offset}]
+        rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$qfg_y + 0.3}]
+        via via3 $x $y 0.4
+        rect m4 0.5 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        pin r${resistor}vg$gate m4 0.5 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
+    }
 }
 
 # vss strips of both resistors to the guard ring

@@ -3,15 +3,16 @@
 # ==============================================================================
 
 # MX length (0.15 to 0.3 um) and MD width, as in the schematic
-set release_length 0.25
+set release_length 0.18
 set dummy_width    3.5
 
 # ==============================================================================
 # Floorplan (um)
 # ==============================================================================
 # Each unit is a slice with its pfet on top, its 15 C_a units below it and
-# its switch group in the deep n-well tub under the capacitors. x grows from
-# a to b.
+# its switch group in a deep n-well tub of its own under the capacitors,
+# with the pull-up of its switch gate in a vdd n-well to the right of the
+# tub. x grows from a to b.
 
 set unit_width     6.86
 set unit_height    5.4
@@ -28,16 +29,25 @@ set pfet_x         13.5
 set pfet_y         [expr {$block_top + 4.3}]
 set switch_x       2.6
 
-# A-side units by column and row, the rest are B-side but for the empty
-# centre, which keeps the ten B units' centroid on the A units' one
+# A-side units by column and row, the other eleven B-side
 set a_units {{0 1} {0 3} {2 1} {2 3}}
-set empty_unit {1 2}
 
-# tub lines below the switch row
-set line_precharge_b [expr {$device_row - 1.55}]
-set line_precharge   [expr {$device_row - 2.15}]
-set line_vdd         [expr {$device_row - 2.75}]
-set line_vqfg        [expr {$device_row - 3.35}]
+# tub rows and lines below the switch row
+set hold_row         [expr {$device_row - 1.7}]
+set line_switch      [expr {$hold_row + 0.155}]
+set line_precharge_b [expr {$device_row - 2.3}]
+set line_vdd         [expr {$device_row - 2.9}]
+set line_precharge   [expr {$device_row - 3.5}]
+set guard_via        [expr {$device_row - 4.1}]
+
+# tub of one slice from the slice's left edge, and the pull-up beside it,
+# which keeps the 4.5 um spacing of an unrelated n-well to a deep n-well
+set tub_left_offset  [expr {$switch_x - 2.3}]
+set tub_right_offset [expr {$switch_x + 1.68 + $release_length \
+                            + $dummy_width + 3.75}]
+set tub_bottom       [expr {$device_row - 3.85}]
+set tub_top          [expr {$device_row + 2.2}]
+set pull_up_offset   [expr {$tub_right_offset + 4.6 + 1.055}]
 
 # ==============================================================================
 # Drawing helpers
@@ -128,13 +138,13 @@ load qfg_resistor
 # ==============================================================================
 # C_a block of 3 columns by 5 rows of 5 um units
 # ==============================================================================
-# Rows 0, 2 and 4 and the middle column are B-side, but for the empty
-# centre, and join in m3. The four A-side units drop to an m2 net under the
-# block. Top plates join in m4.
+# Rows 0, 2 and 4 and the middle column are B-side and join in m3. The
+# four A-side units drop to an m2 net under the block. Top plates join in
+# m4.
 
 proc block {slice x0} {
     global unit_width unit_height column_pitch row_pitch block_bottom \
-        block_top a_units empty_unit
+        block_top a_units
 
     set cap [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set cap w 5
@@ -146,14 +156,6 @@ proc block {slice x0} {
             set x [expr {$x0 + $column * $column_pitch + $unit_width / 2.0}]
             set y [expr {$block_bottom + $row * $row_pitch \
                          + $unit_height / 2.0}]
-
-            # the empty centre keeps the bottom-plate metal that joins the
-            # B units through it
-            if {[list $column $row] eq $empty_unit} {
-                rect metal3 [expr {$x - $unit_width / 2.0}] [expr {$y - $unit_height / 2.0}] \
-                    [expr {$x + $unit_width / 2.0}] [expr {$y + $unit_height / 2.0}]
-                continue
-            }
             device C${slice}_${row}_${column} sky130_fd_pr__cap_mim_m3_1 \
                 $cap $x $y
         }
@@ -278,21 +280,26 @@ proc unit {slice x0} {
 }
 
 # ==============================================================================
-# Switch group of one gate in the tub
+# Switch group of one gate in its tub
 # ==============================================================================
 # MS and MX share a side of their p+ rings. MD lies on its side in an n-well
 # tongue of the tub ring, drain strip on top, so the gate node stays on one
-# short m1 bar above the row.
+# short m1 bar above the row. MH has no ring of its own and sits under MS,
+# its drain on MS's gate drop and its source on the ring's drop to vg. MU
+# stands in the gap to the next tub, the last one beside the inverter.
 
 proc switches {slice x0} {
     global device_row switch_x block_bottom release_length dummy_width \
-        line_precharge_b line_precharge line_vdd line_vqfg
+        hold_row line_switch line_precharge_b line_precharge line_vdd \
+        guard_via pull_up_offset
 
     set y            $device_row
     set half_width   [expr {$dummy_width / 2.0}]
     set ms_x         [expr {$x0 + $switch_x}]
     set mx_x         [expr {$ms_x + 1.68 + $release_length / 2.0}]
     set md_x         [expr {$mx_x + $release_length / 2.0 + $half_width + 1.92}]
+    set mh_x         [expr {$ms_x - 0.22}]
+    set mu_x         [expr {$x0 + $pull_up_offset}]
     set strip_offset [expr {$release_length / 2.0 + 0.145}]
 
     device MS$slice sky130_fd_pr__nfet_01v8 \
@@ -301,6 +308,10 @@ proc switches {slice x0} {
         [list w 0.42 l $release_length topc 0 botc 1] $mx_x $y
     device MD$slice sky130_fd_pr__pfet_01v8 \
         [list w $dummy_width l 1 topc 0 botc 1] $md_x $y 270
+    device MH$slice sky130_fd_pr__nfet_01v8 \
+        {w 0.42 l 0.15 topc 0 botc 1 guard 0} $mh_x $hold_row
+    device MU$slice sky130_fd_pr__pfet_01v8 \
+        {w 0.84 l 0.15 topc 0 botc 1} $mu_x $y
 
     # gate node bar
     foreach strip [list [expr {$ms_x + 0.395}] \
@@ -330,19 +341,77 @@ proc switches {slice x0} {
     rect metal4 [expr {$x0 + 3.9}] [expr {$stack_y - 0.165}] \
         [expr {$drop_x + 0.665}] [expr {$block_bottom + 0.5}]
 
-    # gates and ring down to the lines
+    # gates down to the lines
     set md_gate_x [expr {$md_x + $half_width + 0.14}]
     foreach {x top line} [list \
             $mx_x [expr {$y - 0.3}] $line_precharge_b \
-            $ms_x [expr {$y - 0.3}] $line_precharge \
             $md_gate_x [expr {$y - 0.3}] $line_vdd] {
         rect metal1 [expr {$x - 0.115}] $line [expr {$x + 0.115}] $top
         via1 $x $line
     }
-    mcon [expr {$ms_x - 0.7}] [expr {$y - 0.84}]
-    rect metal1 [expr {$ms_x - 0.815}] $line_vqfg [expr {$ms_x - 0.585}] \
-        [expr {$y - 0.84}]
-    via1 [expr {$ms_x - 0.7}] $line_vqfg
+
+    # ring down to the guard pin
+    set guard_x [expr {$ms_x - 0.7}]
+    mcon $guard_x [expr {$y - 0.84}]
+    rect metal1 [expr {$guard_x - 0.115}] $guard_via \
+        [expr {$guard_x + 0.115}] [expr {$y - 0.84}]
+    via1 $guard_x $guard_via
+    via2 $guard_x $guard_via
+
+    # hold pull-down: drain on MS's gate, source on the guard drop, gate
+    # down to precharge_b
+    rect metal1 [expr {$ms_x - 0.115}] [expr {$hold_row + 0.365}] \
+        [expr {$ms_x + 0.115}] [expr {$y - 0.3}]
+    rect metal1 [expr {$guard_x - 0.115}] [expr {$hold_row - 0.055}] \
+        [expr {$mh_x - 0.105}] [expr {$hold_row + 0.365}]
+    rect metal1 [expr {$mh_x - 0.145}] $line_precharge_b \
+        [expr {$mh_x + 0.145}] [expr {$hold_row - 0.215}]
+    via1 $mh_x $line_precharge_b
+
+    # switch gate net to the pull-up's drain
+    via1 $ms_x $line_switch
+    via1 [expr {$mu_x + 0.22}] $y
+    rect metal2 [expr {$ms_x - 0.16}] [expr {$line_switch - 0.16}] \
+        [expr {$mu_x + 0.38}] [expr {$line_switch + 0.16}]
+    rect metal2 [expr {$mu_x + 0.06}] [expr {$line_switch - 0.16}] \
+        [expr {$mu_x + 0.38}] [expr {$y + 0.16}]
+
+    # pull-up source to its ring, ring to vdd, gate to precharge_b
+    rect locali [expr {$mu_x - 0.8}] [expr {$y + 0.05}] \
+        [expr {$mu_x - 0.2}] [expr {$y + 0.25}]
+    mcon [expr {$mu_x - 0.6}] [expr {$y - 1.075}]
+    rect metal1 [expr {$mu_x - 0.715}] $line_vdd [expr {$mu_x - 0.485}] \
+        [expr {$y - 1.075}]
+    via1 [expr {$mu_x - 0.6}] $line_vdd
+    rect metal1 [expr {$mu_x - 0.115}] $line_precharge_b \
+        [expr {$mu_x + 0.115}] [expr {$y - 0.55}]
+    via1 $mu_x $line_precharge_b
+}
+
+# ==============================================================================
+# Deep n-well tub of one slice
+# ==============================================================================
+# The p-well, the ring and the deep n-well are all on the slice's guard
+# node. The ring n-well covers the tub edge from 0.4 um outside to 1.03 um
+# inside, and MD's n-well overlaps its top, which ties the ring to vg.
+
+proc tub {x0} {
+    global tub_left_offset tub_right_offset tub_bottom tub_top
+
+    set left  [expr {$x0 + $tub_left_offset}]
+    set right [expr {$x0 + $tub_right_offset}]
+    rect dnwell $left $tub_bottom $right $tub_top
+    foreach {x1 y1 x2 y2} [list \
+            [expr {$left - 0.4}] [expr {$tub_bottom - 0.4}] \
+            [expr {$right + 0.4}] [expr {$tub_bottom + 1.03}] \
+            [expr {$left - 0.4}] [expr {$tub_top - 1.03}] \
+            [expr {$right + 0.4}] [expr {$tub_top + 0.4}] \
+            [expr {$left - 0.4}] [expr {$tub_bottom - 0.4}] \
+            [expr {$left + 1.03}] [expr {$tub_top + 0.4}] \
+            [expr {$right - 1.03}] [expr {$tub_bottom - 0.4}] \
+            [expr {$right + 0.4}] [expr {$tub_top + 0.4}]] {
+        rect nwell $x1 $y1 $x2 $y2
+    }
 }
 
 # ==============================================================================
@@ -354,6 +423,7 @@ for {set slice 1} {$slice <= 3} {incr slice} {
     block    $slice $x0
     unit     $slice $x0
     switches $slice $x0
+    tub      $x0
 }
 
 # B-side plates of each block onto the next A-side net
@@ -364,37 +434,15 @@ for {set slice 1} {$slice <= 2} {incr slice} {
 }
 
 # ==============================================================================
-# Deep n-well tub
-# ==============================================================================
-# The ring n-well covers the tub edge from 0.4 um outside to 1.03 um inside.
-# Each MD n-well overlaps the top of the ring, which ties the ring to vqfg.
-
-set tub_left   [expr {$first_block + $switch_x - 2.3}]
-set tub_right  [expr {$first_block + 2 * $slice_pitch + $switch_x + 1.68 \
-                      + $release_length + $dummy_width + 3.75}]
-set tub_bottom [expr {$device_row - 3.85}]
-set tub_top    [expr {$device_row + 2.2}]
-rect dnwell $tub_left $tub_bottom $tub_right $tub_top
-foreach {x1 y1 x2 y2} [list \
-        [expr {$tub_left - 0.4}] [expr {$tub_bottom - 0.4}] \
-        [expr {$tub_right + 0.4}] [expr {$tub_bottom + 1.03}] \
-        [expr {$tub_left - 0.4}] [expr {$tub_top - 1.03}] \
-        [expr {$tub_right + 0.4}] [expr {$tub_top + 0.4}] \
-        [expr {$tub_left - 0.4}] [expr {$tub_bottom - 0.4}] \
-        [expr {$tub_left + 1.03}] [expr {$tub_top + 0.4}] \
-        [expr {$tub_right - 1.03}] [expr {$tub_bottom - 0.4}] \
-        [expr {$tub_right + 0.4}] [expr {$tub_top + 0.4}]] {
-    rect nwell $x1 $y1 $x2 $y2
-}
-
-# ==============================================================================
 # Inverter for precharge_b
 # ==============================================================================
-# MI2 keeps the 4.5 um spacing of an unrelated n-well to the deep n-well.
+# MI2 shares a side of its n+ ring with the last slice's pull-up.
 
-set mi2_x [expr {$tub_right + 4.6 + 1.055}]
-set mi1_x [expr {$mi2_x + 2.2}]
-set y     $device_row
+set last_slice [expr {$first_block + 2 * $slice_pitch}]
+set tub_right  [expr {$last_slice + $tub_right_offset}]
+set mi2_x      [expr {$last_slice + $pull_up_offset + 1.58}]
+set mi1_x      [expr {$mi2_x + 2.2}]
+set y          $device_row
 device MI2 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 topc 0 botc 1} $mi2_x $y
 device MI1 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 topc 0 botc 1} $mi1_x $y
 
@@ -435,23 +483,26 @@ set cell_width [expr {max($first_block + 2 * $slice_pitch + $block_width \
                           + 0.6, $mi1_x + 1.4)}]
 
 set line_start     [expr {$first_block + $switch_x - 0.9}]
-set drop_vqfg      [expr {$tub_right + 1.0}]
 set drop_vdd       [expr {$tub_right + 2.0}]
 set drop_precharge [expr {$tub_right + 3.0}]
 foreach {line x2} [list \
         $line_precharge_b [expr {$output_x + 0.16}] \
         $line_precharge   [expr {$mi1_x + 0.16}] \
-        $line_vdd         [expr {$mi2_x - 0.44}] \
-        $line_vqfg        [expr {$drop_vqfg + 0.2}]] {
+        $line_vdd         [expr {$mi2_x - 0.44}]] {
     rect metal2 $line_start [expr {$line - 0.16}] $x2 [expr {$line + 0.16}]
 }
 
 foreach {name x line} [list \
-        vqfg      $drop_vqfg      $line_vqfg \
         vdd       $drop_vdd       $line_vdd \
         precharge $drop_precharge $line_precharge] {
     via2 $x $line
     pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $line
+}
+
+# guard pins under their tubs
+for {set slice 1} {$slice <= 3} {incr slice} {
+    set x [expr {$first_block + ($slice - 1) * $slice_pitch + $switch_x - 0.7}]
+    pin vg$slice metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $guard_via
 }
 
 # substrate tap on vss along the bottom edge

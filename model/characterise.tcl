@@ -41,6 +41,8 @@ proc characterise::check_log {name log} {
     }
 }
 
+# The deck's rows are read from stdout alone. With stderr in the same file,
+# ngspice's notes land between two flushes of stdout and split a row.
 proc characterise::run_deck {folder name text} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
@@ -48,15 +50,20 @@ proc characterise::run_deck {folder name text} {
     close $channel
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path > [file join $folder $name.log] 2>@1} message]
+    set failed [catch {exec ngspice -b $path > [file join $folder $name.log] 2> [file join $folder $name.err]} message]
     cd $here
     if {$failed} {
         error "ngspice failed on $name: $message"
     }
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
+    set texts {}
+    foreach suffix {log err} {
+        set channel [open [file join $folder $name.$suffix]]
+        lappend texts [read $channel]
+        close $channel
+    }
+    lassign $texts log notes
     check_log $name $log
+    check_log $name $notes
     return $log
 }
 
@@ -164,10 +171,11 @@ echo filter_tuned $&vt_found $&f0_found
 }]
 }
 
-# Tuning generator with one qfg_resistor, the OTA loop opened at AC, and
+# One qfg_resistor with its own gate_bias, the OTA loop opened at AC, and
 # the buffer, all biased from the bias mirror as in the filter. Terminal b
 # is held at vcm and a at vcm plus the test voltage, as the integrator's
-# virtual ground holds them.
+# virtual ground holds them, and the guard nodes follow a as they follow
+# the integrator's input.
 proc characterise::blocks_deck {header netlist triangles} {
     variable tune_step
     variable tune_points
@@ -177,7 +185,7 @@ proc characterise::blocks_deck {header netlist triangles} {
         append steps [string map [list @VT@ $vtune] {
 alter vtune_src dc = @VT@
 op
-let vq = v(vqfg) - v(vcm)
+let vq = v(xgb.cq) - v(vcm)
 echo row_tune @VT@ $&vq
 destroy all
 alter vtest acmag = 1
@@ -201,7 +209,7 @@ wrdata @NAME@ across current
 destroy all
 }]
     }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @STEPS@ $steps] {* model: tuning generator, resistor, OTA and buffer
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @STEPS@ $steps] {* model: gate bias, resistor, OTA and buffer
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -211,16 +219,22 @@ ibias     0     ibias {ibias}
 vtune_src vtune 0 0.45
 vpre      pre   0 dc 0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
 
-xbias vdd 0 ibias ib_sum ib_int1 ib_int2 ib_cm ib_tune bias_mirror
+xbias vdd 0 ibias ib_sum ib_int1 ib_int2 ib_cm ib_gb1 ib_gb2 bias_mirror
 xcm   vdd 0 vref vcm ib_cm cm_buffer
-xtune vdd 0 vtune vcm vqfg ib_tune tune_generator
 
-* resistor under test
+* resistor under test and its gate bias
 eb    bh 0 vcm 0 1
 vbm   bh b 0
 ea    ah 0 vcm 0 1
 vtest a ah dc 0 ac 0 pwl(0 0 1 0)
-xr    a b vqfg pre vdd 0 qfg_resistor
+xgb   vdd 0 a vtune vcm ib_gb1 vg1 vg2 vg3 gate_bias
+xr    a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
+
+* The second resistor's gate bias puts its own replica on vcm, as in the
+* filter. Its input is a copy of vcm, so that its replica's current stays
+* off the buffer.
+ea2   a2 0 vcm 0 1
+xgb2  vdd 0 a2 vtune vcm ib_gb2 vg21 vg22 vg23 gate_bias
 
 * OTA under test, loop closed at DC only, into C_int
 vinp  inp 0 dc {vref} ac 0
@@ -240,7 +254,22 @@ op
 let vos_ota = v(out) - v(inp)
 let vos_cm = v(vcm) - v(vref)
 echo row_offsets $&vos_ota $&vos_cm
+let input = v(a) - v(vcm)
+let tap_1 = v(vg1) - v(xgb.cq)
+let tap_2 = v(vg2) - v(xgb.cq)
+let tap_3 = v(vg3) - v(xgb.cq)
+echo row_guard_low $&input $&tap_1 $&tap_2 $&tap_3
 destroy all
+
+alter vtest dc = 0.1
+op
+let input = v(a) - v(vcm)
+let tap_1 = v(vg1) - v(xgb.cq)
+let tap_2 = v(vg2) - v(xgb.cq)
+let tap_3 = v(vg3) - v(xgb.cq)
+echo row_guard_high $&input $&tap_1 $&tap_2 $&tap_3
+destroy all
+alter vtest dc = 0
 
 alter vinp acmag = 1
 ac dec 50 0.1 1e8
@@ -255,7 +284,7 @@ alter vdd acmag = 1
 ac lin 1 1k 1k
 let a_dd = real(v(out))
 let g_cm = real(v(vcm))
-let g_q = real(v(vqfg) - v(vcm))
+let g_q = real(v(xgb.cq) - v(vcm))
 let g_gate = real((v(xr.g1) + v(xr.g2) + v(xr.g3)) / 3 - v(vcm))
 echo row_supply $&a_dd $&g_cm $&g_q $&g_gate
 .endc
@@ -628,8 +657,11 @@ proc characterise::main {} {
         }
         lassign $vq vtune value
         lassign $r0 vtune_r resistance c_ft
-        if {$vtune != $vtune_r || $resistance <= 0} {
-            error "tuning table: bad row at vtune $vtune: R0 $resistance"
+        if {$vtune != $vtune_r} {
+            error "tuning table: gate level at vtune $vtune against R0 at $vtune_r"
+        }
+        if {$resistance <= 0} {
+            error "tuning table: R0 $resistance at vtune $vtune"
         }
         lappend tune [list $vtune $value $resistance $c_ft]
     }
@@ -650,6 +682,20 @@ proc characterise::main {} {
     lassign [one_row $log row_offsets 2] vos_ota vos_cm
     lassign [one_row $log row_ota 2] a0_db gbw_hz
     lassign [one_row $log row_supply 4] a_dd g_cm g_q g_gate
+
+    # Each guard's share of the input is read from a 0.1 V step, because a
+    # ratio at one point would take in the guard's own offset from cq.
+    lassign [one_row $log row_guard_low 4] input_low tap_low(1) tap_low(2) tap_low(3)
+    lassign [one_row $log row_guard_high 4] input_high tap_high(1) tap_high(2) tap_high(3)
+    if {abs($input_high - $input_low - 0.1) > 1e-3} {
+        error "the input moved [expr {$input_high - $input_low}] V, not 0.1 V"
+    }
+    foreach k {1 2 3} {
+        set w_$k [expr {($tap_high($k) - $tap_low($k)) / ($input_high - $input_low)}]
+    }
+    if {!(0 < $w_3 && $w_3 < $w_2 && $w_2 < $w_1 && $w_1 < 1)} {
+        error "guard taps out of order: $w_1 $w_2 $w_3"
+    }
     set shapes {}
     foreach point $timing {
         lassign $point vtune period
@@ -669,6 +715,7 @@ proc characterise::main {} {
     set a0 [expr {pow(10.0, $a0_db / 20.0)}]
     set parameters [list \
         VDD0 $vdd VOS_CM $vos_cm G_CM $g_cm G_Q $g_q G_GATE $g_gate \
+        W_1 $w_1 W_2 $w_2 W_3 $w_3 \
         A0 $a0 GBW $gbw_hz VOS_OTA $vos_ota A_DD $a_dd \
         R_IN $r_in R_FB $r_fb R_LP $r_lp R_BP $r_bp R_CM $r_cm C_INT $c_int]
     write_parameters [file join $folder khn_params.svh] $parameters $tune $shapes

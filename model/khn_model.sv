@@ -136,21 +136,34 @@ module khn_model #(
     real  q1 = 0.0, q2 = 0.0;          // charge on C_int and the feedthrough
     real  y1 = 0.0, y2 = 0.0, ys = 0.0; // amplifier states above vcm
     real  vx1, vx2;                    // integrator inputs
-    real  gate, gate_held, vcm_held, vdd_held;
+    real  weight     [1:3];            // guard taps of gates 1 to 3
+    real  gate       [1:2][1:3];       // gate k of resistor j
+    real  gate_held  [1:2][1:3];
+    real  input_held [1:2];            // resistor j's input above vcm at release
+    real  vcm_held, vdd_held;
     logic started = 1'b0;
     logic held    = 1'b0;
+
+    initial begin
+        weight[1] = W_1;
+        weight[2] = W_2;
+        weight[3] = W_3;
+    end
 
     // -------------------------------------------------------------------------
     // Loop
     // -------------------------------------------------------------------------
 
     always @(posedge clk) begin
-        real supply, vqfg, rate, r1, r2, c1, c2, k1, k2, g_sum, a_in, a_fb, a_lp, sp;
+        real supply, level, rate, r1, r2, c1, c2, k1, k2, g_sum, a_in, a_fb, a_lp, sp;
+        real drive [1:2];
+        real over1, over2;
 
-        // common mode and tuning, each with its own supply gain
+        // common mode and the gates' tuning level (cq), each with its own
+        // supply gain
         supply = vdd - VDD0;
         vcm    = vref + VOS_CM + G_CM * supply;
-        vqfg   = vcm + tune_vq_at(vtune) + G_Q * supply;
+        level  = vcm + tune_vq_at(vtune) + G_Q * supply;
         if (!started) begin
             hp  = vcm;
             bp  = vcm;
@@ -160,22 +173,48 @@ module khn_model #(
             started = 1'b1;
         end
 
-        // gates follow vqfg while precharged, then hold their charge
+        // each resistor's input above vcm
+        drive[1] = hp - vcm;
+        drive[2] = bp - vcm;
+
+        // Each gate follows its guard node while precharged, and at release
+        // holds the guard's value. In hold it follows its share of the input
+        // through C_a, as the guard does.
         if (precharge || !held) begin
-            gate      = vqfg;
-            gate_held = vqfg;
-            vcm_held  = vcm;
-            vdd_held  = vdd;
-            held      = !precharge;
+            for (int j = 1; j <= 2; j++) begin
+                for (int k = 1; k <= 3; k++) begin
+                    gate[j][k]      = level + weight[k] * drive[j];
+                    gate_held[j][k] = gate[j][k];
+                end
+                input_held[j] = drive[j];
+            end
+            vcm_held = vcm;
+            vdd_held = vdd;
+            held     = !precharge;
         end else begin
-            gate = gate_held + (vcm - vcm_held) + G_GATE * (vdd - vdd_held);
+            for (int j = 1; j <= 2; j++)
+                for (int k = 1; k <= 3; k++)
+                    gate[j][k] = gate_held[j][k] + (vcm - vcm_held) + weight[k] * (drive[j] - input_held[j])
+                                 + G_GATE * (vdd - vdd_held);
         end
 
+        // Each resistor is three units in series. The swing table was taken
+        // with the gates following the input through C_a, so each unit is
+        // read at its gate less that share of the input.
+        r1    = 0.0;
+        r2    = 0.0;
+        over1 = 0.0;
+        over2 = 0.0;
+        for (int k = 1; k <= 3; k++) begin
+            r1    = r1 + resistance(gate[1][k] - weight[k] * drive[1] - vx1, hp - vx1) / 3.0;
+            r2    = r2 + resistance(gate[2][k] - weight[k] * drive[2] - vx2, bp - vx2) / 3.0;
+            over1 = over1 + (gate[1][k] - weight[k] * drive[1] - vx1) / 3.0;
+            over2 = over2 + (gate[2][k] - weight[k] * drive[2] - vx2) / 3.0;
+        end
+        c1 = feedthrough(over1);
+        c2 = feedthrough(over2);
+
         // resistors into the integrators' charge
-        r1 = resistance(gate - vx1, hp - vx1);
-        r2 = resistance(gate - vx2, bp - vx2);
-        c1 = feedthrough(gate - vx1);
-        c2 = feedthrough(gate - vx2);
         q1 = q1 + T_STEP * (hp - vx1) / r1;
         q2 = q2 + T_STEP * (bp - vx2) / r2;
 

@@ -14,9 +14,12 @@
 * ------------------------------------------------------------------------------
 * Bias, common mode and tuning
 * ------------------------------------------------------------------------------
-xbias vdd vss ibias ib_sum ib_int1 ib_int2 ib_cm ib_tune bias_mirror
+* Each gate_bias makes the tuning law's gate level for its own resistor, and
+* the guard node of each QFG gate, from that resistor's input.
+xbias vdd vss ibias ib_sum ib_int1 ib_int2 ib_cm ib_gb1 ib_gb2 bias_mirror
 xcm   vdd vss vref vcm ib_cm cm_buffer
-xtune vdd vss vtune vcm vqfg ib_tune tune_generator
+xgb1  vdd vss hp vtune vcm ib_gb1 r1vg1 r1vg2 r1vg3 gate_bias
+xgb2  vdd vss bp vtune vcm ib_gb2 r2vg1 r2vg2 r2vg3 gate_bias
 
 * ------------------------------------------------------------------------------
 * Summing amplifier
@@ -48,7 +51,8 @@ xrcm3 rcm2 sp   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
-xcore vdd vss hp bp lp vcm vqfg precharge ib_int1 ib_int2 khn_core
+xcore vdd vss hp bp lp vcm precharge ib_int1 ib_int2
++ r1vg1 r1vg2 r1vg3 r2vg1 r2vg2 r2vg3 khn_core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads

@@ -65,11 +65,15 @@ proc loop_gain::margin {points} {
     return [list [expr {180.0 + $wrapped}] $crossover]
 }
 
-# Amplifier loops at 1 kHz, then the tuning loop at both ends and in both
-# precharge states
-set loop_gain::names {
-    hp bp lp cm
-    tune_0v9_precharged tune_0v9_released tune_10hz_precharged tune_10hz_released
+# Amplifier loops at 1 kHz, then the four gate_bias loops at both ends of
+# the range and in both precharge states
+set loop_gain::names {hp bp lp cm}
+foreach tuning {0v9 10hz} {
+    foreach state {precharged released} {
+        foreach probe {gb1a gb1c gb2a gb2c} {
+            lappend loop_gain::names ${probe}_${tuning}_$state
+        }
+    }
 }
 
 # Figure lines for the loops of a folder

@@ -1,130 +1,359 @@
 #!/usr/bin/env tclsh
 # ==============================================================================
-# rectify.tcl   Steady-state QFG gate shift under a sustained tone
+# rectify.tcl   Settled QFG gate shift under a sustained tone
 # ==============================================================================
-# A released QFG gate keeps its charge only as long as the leak onto it has
-# no mean. Under a sustained tone the gate settles, over seconds to hours,
-# at the shift where the mean leak current over one period is zero. That
-# takes far too long to simulate, so the bench splits it:
-#   1. the whole filter, tuned to 1 kHz, runs a 100 mV peak 1 kHz tone after
-#      release, and each gate's swing about vqfg is written over one period;
-#   2. the leak onto one gate of a lone qfg_resistor is swept against
-#      (gate - vqfg) with gmin at 1e-17 S, far below the junction leak, and
-#      the resistor's sensitivity to its gate voltage is measured;
-#   3. each gate's settling shift is the zero of its mean leak current, and
-#      f0 moves as the product of the two resistors' new values.
-# Run as a command bench: it reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
-# SIGNOFF_DIR and prints rect_shift_mv (six gates), rect_beta_per_mv and
-# rect_f0_shift_pct.
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
-namespace eval rectify {}
+namespace eval rectify {
+    # Times in seconds. The mains run lasts over ten of the loop's 32 ms time
+    # constants (f0 = 10 Hz, Q = 1) before its window.
+    variable modes {
+        tone {
+            prefix      rect
+            f0_hz       1000
+            tone_hz     1000
+            stop_s      6.5e-3
+            step_s      1e-6
+            periods     2
+        }
+        mains {
+            prefix      rect_mains
+            f0_hz       10
+            tone_hz     50
+            stop_s      0.4
+            step_s      20e-6
+            periods     2
+        }
+    }
+
+    variable release_s      200e-6
+    variable before_s       199e-6
+    variable tone_start_s   0.5e-3
+    variable tone_peak_v    0.1
+
+    # Leak table: error axis fine, guard axis coarse
+    variable error_span_v   0.05
+    variable error_step_v   0.5e-3
+    variable guard_margin_v 0.02
+    variable guard_step_v   0.005
+
+    variable gmin_list      {1e-17 3e-18 3e-17 1e-18}
+    variable resistors      {1 2}
+    variable gates          {1 2 3}
+}
 
 # ------------------------------------------------------------------------------
-# Reading
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+# Lines of a netlist with continuations joined
+proc rectify::joined_lines {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string trim $rest]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# Ports and body lines of the first definition of a subcircuit, which is the
+# one that ngspice keeps when a later file defines it again
+proc rectify::subckt {path name} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set inside 0
+    set body {}
+    foreach line [joined_lines $text] {
+        if {!$inside} {
+            if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {
+                set inside 1
+                set ports [string tolower [regexp -all -inline {\S+} $ports]]
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            return [list $ports $body]
+        }
+        lappend body $line
+    }
+    if {$inside} {
+        error "$path: $name has no .ends"
+    }
+    error "$path has no .subckt $name"
+}
+
+# The netlist's qfg_resistor with its three gates on ports of their own
+proc rectify::gates_cell {path} {
+    lassign [subckt $path qfg_resistor] ports body
+    set expected {a b vg1 vg2 vg3 precharge vdd vss}
+    if {$ports ne $expected} {
+        error "$path: qfg_resistor has ports {$ports}, expected {$expected}"
+    }
+    set text [join $body "\n"]
+    foreach gate {g1 g2 g3} {
+        if {![regexp -nocase "\\m$gate\\M" $text]} {
+            error "$path: qfg_resistor has no gate net $gate"
+        }
+    }
+    return ".subckt qfg_resistor_gates $ports g1 g2 g3\n$text\n.ends qfg_resistor_gates\n"
+}
+
+# Gate probes of the whole filter, from the khn_core that the netlist holds.
+# The extracted core is flat, so its gates are nets named xr1_g1 and so on.
+proc rectify::gate_probes {path} {
+    lassign [subckt $path khn_core] ports body
+    set text [join $body "\n"]
+
+    set flat {}
+    set nested {}
+    foreach resistor $::rectify::resistors {
+        foreach gate $::rectify::gates {
+            if {[regexp -nocase "\\mxr${resistor}_g$gate\\M" $text]} {
+                lappend flat xdut.xcore.xr${resistor}_g$gate
+            }
+            lappend nested xdut.xcore.xr$resistor.g$gate
+        }
+    }
+    if {[llength $flat] == 6} {
+        return $flat
+    }
+    if {[llength $flat] > 0} {
+        error "$path: the extracted khn_core names only [llength $flat] of the six gates"
+    }
+
+    foreach resistor $::rectify::resistors {
+        set found 0
+        foreach line $body {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string equal -nocase [lindex $words 0] xr$resistor]
+                    && [string equal -nocase [lindex $words end] qfg_resistor]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            error "$path: khn_core has neither gate nets xr${resistor}_g1 to g3 nor an instance xr$resistor of qfg_resistor"
+        }
+    }
+    return $nested
+}
+
+proc rectify::guard_probes {} {
+    set probes {}
+    foreach resistor $::rectify::resistors {
+        foreach gate $::rectify::gates {
+            lappend probes xdut.r${resistor}vg$gate
+        }
+    }
+    return $probes
+}
+
+# ------------------------------------------------------------------------------
+# Files written by ngspice
 # ------------------------------------------------------------------------------
 
 proc rectify::read_columns {path columns} {
     return [table::read_columns $path $columns]
 }
 
+# Value of a one-line 'name = number' file written by ngspice's print
+proc rectify::read_value {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp {=\s*(\S+)$} $text -> value] || ![string is double -strict $value]} {
+        error "$path: no value in: $text"
+    }
+    return $value
+}
+
+# Leak table from rows {error level current}, one block of errors a level.
+# Every level must carry exactly the same errors, both in rising order.
+proc rectify::leak_grid {rows} {
+    set errors {}
+    set levels {}
+    set currents {}
+    set block_errors {}
+    set block_currents {}
+    foreach row $rows {
+        lassign $row error level current
+        if {[llength $levels] == 0 || abs($level - [lindex $levels end]) > 1e-9} {
+            if {[llength $levels] > 0} {
+                if {$level <= [lindex $levels end]} {
+                    error "leak table: guard level $level after [lindex $levels end]"
+                }
+                lappend currents $block_currents
+                if {[llength $errors] == 0} {
+                    set errors $block_errors
+                }
+                check_axis $errors $block_errors [lindex $levels end]
+            }
+            lappend levels $level
+            set block_errors {}
+            set block_currents {}
+        }
+        if {[llength $block_errors] > 0 && $error <= [lindex $block_errors end]} {
+            error "leak table: error $error after [lindex $block_errors end] at guard level $level"
+        }
+        lappend block_errors $error
+        lappend block_currents $current
+    }
+    if {[llength $levels] < 2} {
+        error "leak table: fewer than two guard levels"
+    }
+    lappend currents $block_currents
+    check_axis $errors $block_errors [lindex $levels end]
+    if {[llength $errors] < 2} {
+        error "leak table: fewer than two errors a level"
+    }
+    return [dict create errors $errors levels $levels currents $currents]
+}
+
+proc rectify::check_axis {expected found level} {
+    if {[llength $found] != [llength $expected]} {
+        error "leak table: [llength $found] points at guard level $level, [llength $expected] at the first"
+    }
+    foreach a $expected b $found {
+        if {abs($a - $b) > 1e-9} {
+            error "leak table: error $b at guard level $level where the first level has $a"
+        }
+    }
+}
+
+proc rectify::read_leak_table {path} {
+    return [leak_grid [read_columns $path 3]]
+}
+
 # ------------------------------------------------------------------------------
-# Zero-mean shift
+# Leak lookup and settled gate level
 # ------------------------------------------------------------------------------
 
-# Current of a table {{voltage current} ...} at a voltage, by linear
-# interpolation. Outside the table is an error, not an extrapolation.
-proc rectify::current_at {table voltage} {
-    set low 0
-    set high [expr {[llength $table] - 1}]
-    if {$voltage < [lindex $table $low 0] || $voltage > [lindex $table $high 0]} {
-        error "gate voltage [format %.4f $voltage] V is outside the leak sweep"
+# Index of the interval of a rising axis that holds x
+proc rectify::interval {axis x what} {
+    set last [expr {[llength $axis] - 1}]
+    if {$x < [lindex $axis 0] || $x > [lindex $axis $last]} {
+        error [format "%s %.4f V is outside the leak table (%.4f to %.4f V)" \
+            $what $x [lindex $axis 0] [lindex $axis $last]]
     }
+    set low 0
+    set high $last
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[lindex $table $middle 0] <= $voltage} {
+        if {[lindex $axis $middle] <= $x} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    lassign [lindex $table $low] v1 i1
-    lassign [lindex $table $high] v2 i2
-    return [expr {$i1 + ($voltage - $v1) * ($i2 - $i1) / ($v2 - $v1)}]
+    return $low
 }
 
-# Time-weighted mean leak current for a swing {{time voltage} ...} shifted by shift
-proc rectify::mean_current {table swing shift} {
-    set total 0.0
-    set span 0.0
-    set previous {}
-    foreach point $swing {
-        lassign $point time voltage
-        set current [current_at $table [expr {$voltage + $shift}]]
-        if {$previous ne {}} {
-            lassign $previous last_time last_current
-            set step [expr {$time - $last_time}]
-            set total [expr {$total + 0.5 * $step * ($current + $last_current)}]
-            set span [expr {$span + $step}]
-        }
-        set previous [list $time $current]
-    }
-    if {$span <= 0.0} {
-        error "the swing covers no time"
-    }
-    return [expr {$total / $span}]
+# Leak current into the gate at error e and guard level, bilinear
+proc rectify::leak_at {grid e level} {
+    set errors [dict get $grid errors]
+    set levels [dict get $grid levels]
+    set currents [dict get $grid currents]
+    set i [interval $errors $e "gate error"]
+    set j [interval $levels $level "guard level"]
+
+    set u [expr {($e - [lindex $errors $i]) / ([lindex $errors $i+1] - [lindex $errors $i])}]
+    set w [expr {($level - [lindex $levels $j]) / ([lindex $levels $j+1] - [lindex $levels $j])}]
+    set below [expr {(1.0 - $u) * [lindex $currents $j $i] + $u * [lindex $currents $j $i+1]}]
+    set above [expr {(1.0 - $u) * [lindex $currents $j+1 $i] + $u * [lindex $currents $j+1 $i+1]}]
+    return [expr {(1.0 - $w) * $below + $w * $above}]
 }
 
-# Swing less its own time-weighted mean
-proc rectify::centred {swing} {
+# Time-weighted mean of one column of rows {time value ...}
+proc rectify::time_mean {rows column} {
     set total 0.0
     set span 0.0
-    for {set index 1} {$index < [llength $swing]} {incr index} {
-        lassign [lindex $swing $index-1] t1 v1
-        lassign [lindex $swing $index] t2 v2
+    for {set index 1} {$index < [llength $rows]} {incr index} {
+        set t1 [lindex $rows $index-1 0]
+        set t2 [lindex $rows $index 0]
+        set v1 [lindex $rows $index-1 $column]
+        set v2 [lindex $rows $index $column]
         set total [expr {$total + 0.5 * ($t2 - $t1) * ($v1 + $v2)}]
         set span [expr {$span + $t2 - $t1}]
     }
     if {$span <= 0.0} {
-        error "the swing covers no time"
+        error "the waveform covers no time"
     }
-    set mean [expr {$total / $span}]
+    return [expr {$total / $span}]
+}
+
+# Rows {time offset guard}, where offset is the gate less its own mean and
+# less its guard, so that the gate's error is the settled level plus offset
+proc rectify::offsets {samples} {
+    set mean [time_mean $samples 1]
     set result {}
-    foreach point $swing {
-        lassign $point time voltage
-        lappend result [list $time [expr {$voltage - $mean}]]
+    foreach sample $samples {
+        lassign $sample time gate guard
+        lappend result [list $time [expr {$gate - $mean - $guard}] $guard]
     }
     return $result
 }
 
-# Shift (V) at which the mean leak current of a centred swing is zero. The
-# leak pulls the gate back toward zero shift, so the mean current falls as
-# the shift rises; the root is bracketed by the widest shifts that keep the
-# swing inside the table.
-proc rectify::zero_mean_shift {table swing} {
-    set swing [centred $swing]
+# Time-weighted mean leak into the gate if its mean sits at level
+proc rectify::mean_leak {grid offsets level} {
+    set total 0.0
+    set span 0.0
+    set previous {}
+    foreach row $offsets {
+        lassign $row time offset guard
+        set current [leak_at $grid [expr {$level + $offset}] $guard]
+        if {$previous ne {}} {
+            lassign $previous last_time last_current
+            set total [expr {$total + 0.5 * ($time - $last_time) * ($current + $last_current)}]
+            set span [expr {$span + $time - $last_time}]
+        }
+        set previous [list $time $current]
+    }
+    if {$span <= 0.0} {
+        error "the waveform covers no time"
+    }
+    return [expr {$total / $span}]
+}
+
+# Mean gate level at which the mean leak over samples {time gate guard} is
+# zero. The search is bracketed by the widest levels that keep every error
+# inside the table.
+proc rectify::settled_level {grid samples} {
+    set offsets [offsets $samples]
     set lowest 1e30
     set highest -1e30
-    foreach point $swing {
-        set voltage [lindex $point 1]
-        if {$voltage < $lowest} { set lowest $voltage }
-        if {$voltage > $highest} { set highest $voltage }
+    foreach row $offsets {
+        set offset [lindex $row 1]
+        if {$offset < $lowest} { set lowest $offset }
+        if {$offset > $highest} { set highest $offset }
     }
+
     # a hair inside the table, so rounding never lands a point past its ends
-    set low [expr {[lindex $table 0 0] - $lowest + 1e-9}]
-    set high [expr {[lindex $table end 0] - $highest - 1e-9}]
+    set errors [dict get $grid errors]
+    set low [expr {[lindex $errors 0] - $lowest + 1e-9}]
+    set high [expr {[lindex $errors end] - $highest - 1e-9}]
     if {$low >= $high} {
-        error "the swing is wider than the leak sweep"
+        error "the gate's error swings wider than the leak table"
     }
-    set at_low [mean_current $table $swing $low]
-    set at_high [mean_current $table $swing $high]
+
+    set at_low [mean_leak $grid $offsets $low]
+    set at_high [mean_leak $grid $offsets $high]
     if {($at_low > 0) == ($at_high > 0)} {
-        error "the mean leak current does not change sign within the sweep"
+        error "the mean leak does not change sign within the leak table"
     }
-    for {set step 0} {$step < 60} {incr step} {
+    for {set step 0} {$step < 100 && $high - $low > 1e-9} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
-        set at_middle [mean_current $table $swing $middle]
+        set at_middle [mean_leak $grid $offsets $middle]
         if {($at_middle > 0) == ($at_low > 0)} {
             set low $middle
             set at_low $at_middle
@@ -135,8 +364,21 @@ proc rectify::zero_mean_shift {table swing} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Peak of the gate's swing less its guard's swing
+proc rectify::tracking_error {samples} {
+    set gate_mean [time_mean $samples 1]
+    set guard_mean [time_mean $samples 2]
+    set peak 0.0
+    foreach sample $samples {
+        lassign $sample time gate guard
+        set error [expr {abs(($gate - $gate_mean) - ($guard - $guard_mean))}]
+        if {$error > $peak} { set peak $error }
+    }
+    return $peak
+}
+
 # f0 ratio from the gate shifts of both resistors and the sensitivity beta
-# (1/V): each unit's resistance scales as exp(beta shift), the three units
+# (1/V). Each unit's resistance scales as exp(beta shift), the three units
 # of a resistor are in series, and f0 goes as 1 / sqrt(R1 R2).
 proc rectify::f0_ratio {shifts_1 shifts_2 beta} {
     set product 1.0
@@ -151,6 +393,49 @@ proc rectify::f0_ratio {shifts_1 shifts_2 beta} {
         set product [expr {$product * $sum / [llength $shifts]}]
     }
     return [expr {1.0 / sqrt($product)}]
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+# Columns of rows {time ...} at one time, interpolated
+proc rectify::row_at {rows time} {
+    if {$time < [lindex $rows 0 0] || $time > [lindex $rows end 0]} {
+        error [format "time %.6g s is outside the waveform (%.6g to %.6g s)" \
+            $time [lindex $rows 0 0] [lindex $rows end 0]]
+    }
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set first [lindex $rows $low]
+    set second [lindex $rows $high]
+    set t1 [lindex $first 0]
+    set t2 [lindex $second 0]
+    set weight [expr {$t2 > $t1 ? ($time - $t1) / ($t2 - $t1) : 0.0}]
+    set row {}
+    foreach a $first b $second {
+        lappend row [expr {$a + $weight * ($b - $a)}]
+    }
+    return $row
+}
+
+# Rows from start to the end, with an interpolated row at start
+proc rectify::window {rows start} {
+    set result [list [row_at $rows $start]]
+    foreach row $rows {
+        if {[lindex $row 0] > $start} {
+            lappend result $row
+        }
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------------------
@@ -195,29 +480,159 @@ proc rectify::run_deck {folder name text {strict 0}} {
     return $log
 }
 
-# The netlist's qfg_resistor with its three gates on ports of their own
-proc rectify::gates_cell {netlist_path} {
-    set channel [open $netlist_path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -nocase -line {^\.subckt\s+qfg_resistor\s+([^\n]*)$} $text -> ports]} {
-        error "$netlist_path has no .subckt qfg_resistor"
+proc rectify::filter_deck {header netlist root settings gates guards} {
+    set saves {}
+    set lets {}
+    set names {}
+    foreach gate $gates guard $guards {
+        lappend saves v($gate) v($guard)
     }
-    set start [string first $ports $text]
-    set body_start [expr {[string first "\n" $text $start] + 1}]
-    if {![regexp -nocase -indices -start $body_start -line {^\.ends\M.*$} $text ends]} {
-        error "$netlist_path: qfg_resistor has no .ends"
-    }
-    set body [string range $text $body_start [expr {[lindex $ends 0] - 1}]]
-    foreach gate {g1 g2 g3} {
-        if {![regexp "\\m$gate\\M" $body]} {
-            error "$netlist_path: qfg_resistor has no gate net $gate"
+    set index 0
+    foreach resistor $::rectify::resistors {
+        foreach unit $::rectify::gates {
+            append lets "let gate_${resistor}_$unit = v([lindex $gates $index])\n"
+            append lets "let guard_${resistor}_$unit = v([lindex $guards $index])\n"
+            lappend names gate_${resistor}_$unit guard_${resistor}_$unit
+            incr index
         }
     }
-    return ".subckt qfg_resistor_gates [string trim $ports] g1 g2 g3\n$body.ends qfg_resistor_gates\n"
+    return [string map [list \
+        @HEADER@  $header \
+        @NETLIST@ $netlist \
+        @ROOT@    $root \
+        @F0@      [dict get $settings f0_hz] \
+        @TONE@    [dict get $settings tone_hz] \
+        @PEAK@    $::rectify::tone_peak_v \
+        @START@   $::rectify::tone_start_s \
+        @RELEASE@ $::rectify::release_s \
+        @FALL@    [expr {$::rectify::release_s + 1e-9}] \
+        @STEP@    [dict get $settings step_s] \
+        @STOP@    [dict get $settings stop_s] \
+        @SAVES@   [join $saves] \
+        @LETS@    $lets \
+        @NAMES@   [join $names]] {* rectify: whole filter under a sustained tone
+.include "@HEADER@"
+.include "@NETLIST@"
+
+vdd       vdd       0 {vdd}
+vref_src  vref_src  0 {vref}
+vin_src   vin_src   0 dc {vref} ac 1 sin({vref} @PEAK@ @TONE@ @START@)
+vtune_src vtune_src 0 0.45
+vpre      pre_src   0 dc 0 pwl(0 {vdd} @RELEASE@ {vdd} @FALL@ 0)
+
+.include "@ROOT@/bench/fixture.spice"
+
+.control
+let f0_target = @F0@
+.endc
+.include "@ROOT@/bench/tune_f0.inc"
+.include "@ROOT@/bench/tune_check.inc"
+
+.control
+destroy all
+save @SAVES@
+tran @STEP@ @STOP@ 0 @STEP@
+@LETS@
+set wr_singlescale
+wrdata waves.txt @NAMES@
+.endc
+.end
+}]
 }
 
-proc rectify::main {} {
+# Leak onto gate unit of the lone cell. The other two gates and every guard
+# port share the swept guard node, so only the gate under test has an error.
+proc rectify::leak_deck {header unit levels gmin} {
+    set ports {}
+    foreach gate $::rectify::gates {
+        lappend ports [expr {$gate == $unit ? "gate" : "guard"}]
+    }
+    set span $::rectify::error_span_v
+    set sweeps {}
+    foreach level $levels {
+        append sweeps [format "alter vguard dc = %.6f\n" $level]
+        append sweeps [format "dc vsense %.6f %.6f %.6g\n" -$span $span $::rectify::error_step_v]
+        append sweeps "wrdata leak_$unit.txt v(guard) i(vsense)\ndestroy all\n"
+    }
+    return [string map [list \
+        @HEADER@ $header \
+        @UNIT@   $unit \
+        @LEVEL@  [lindex $levels 0] \
+        @PORTS@  [join $ports] \
+        @GMIN@   $gmin \
+        @SWEEPS@ $sweeps] {* rectify: leak onto gate @UNIT@ of a lone QFG resistor
+.include "@HEADER@"
+.include "gates.spice"
+
+vdd    vdd   0 {vdd}
+va     a     0 {vref}
+vb     b     0 {vref}
+vpre   pre   0 0
+vguard guard 0 @LEVEL@
+vsense gate  guard 0
+x1 a b guard guard guard pre vdd 0 @PORTS@ qfg_resistor_gates
+
+* gmin far below the junction and channel leak of the gate
+.option gmin=@GMIN@ abstol=1e-18 itl1=500 itl2=500
+
+.control
+set wr_singlescale
+set appendwrite
+@SWEEPS@
+.endc
+.end
+}]
+}
+
+# Resistance of the lone cell with its gates on levels, then all 1 mV higher
+proc rectify::beta_deck {header vref levels} {
+    set sources {}
+    set raise {}
+    foreach gate $::rectify::gates level $levels {
+        append sources [format "vgate%d g%d 0 %.6f\n" $gate $gate $level]
+        append raise [format "alter vgate%d dc = %.6f\n" $gate [expr {$level + 0.001}]]
+    }
+    return [string map [list \
+        @HEADER@  $header \
+        @SOURCES@ $sources \
+        @RAISE@   $raise \
+        @LOW@     [expr {$vref - 0.001}] \
+        @HIGH@    [expr {$vref + 0.001}]] {* rectify: gate sensitivity of a lone QFG resistor
+.include "@HEADER@"
+.include "gates.spice"
+
+vdd   vdd  0 {vdd}
+va    a    0 {vref}
+vb    b    0 {vref}
+vpre  pre  0 0
+@SOURCES@
+x1 a b g1 g2 g3 pre vdd 0 g1 g2 g3 qfg_resistor_gates
+
+.control
+dc va @LOW@ @HIGH@ 0.002
+let r_held = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
+print r_held > r_held.txt
+destroy all
+@RAISE@
+dc va @LOW@ @HIGH@ 0.002
+let r_raised = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
+print r_raised > r_raised.txt
+.endc
+.end
+}]
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc rectify::main {mode} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "unknown mode $mode: [join [dict keys $modes] {, }]"
+    }
+    set settings [dict get $modes $mode]
+    set prefix [dict get $settings prefix]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -232,164 +647,149 @@ proc rectify::main {} {
         set vref $::env(SIGNOFF_VREF)
     }
 
-    # 1: whole filter, sustained tone after release
-    run_deck $folder filter [string map [list @HEADER@ $header @NETLIST@ $netlist @ROOT@ $root] {* rectify: whole filter under a sustained tone
-.include "@HEADER@"
-.include "@NETLIST@"
+    # One thread a run. signoff's start-up file sets it; outside signoff a
+    # start-up file in the run folder does.
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+        close $channel
+    }
 
-vdd       vdd       0 {vdd}
-vref_src  vref_src  0 {vref}
-vin_src   vin_src   0 dc {vref} ac 1 sin({vref} 0.1 1k 0.5m)
-vtune_src vtune_src 0 0.45
-vpre      pre_src   0 dc 0 pwl(0 {vdd} 200u {vdd} 200.001u 0)
+    # Whole filter
+    set gates [gate_probes $netlist]
+    set guards [guard_probes]
+    file delete [file join $folder waves.txt]
+    run_deck $folder filter [filter_deck $header $netlist $root $settings $gates $guards]
+    set rows [read_columns [file join $folder waves.txt] 13]
+    set stop [dict get $settings stop_s]
+    if {[lindex $rows end 0] < $stop * (1.0 - 1e-9)} {
+        error "the transient ended at [lindex $rows end 0] s, before $stop s"
+    }
+    set before [lrange [row_at $rows $::rectify::before_s] 1 end]
+    set start [expr {$stop - [dict get $settings periods] / double([dict get $settings tone_hz])}]
+    set window [window $rows $start]
 
-.include "@ROOT@/bench/fixture.spice"
+    # Guard range of each gate unit over both resistors
+    set ranges {}
+    foreach unit $::rectify::gates {
+        set lowest 1e30
+        set highest -1e30
+        foreach resistor $::rectify::resistors {
+            set column [expr {2 * (3 * ($resistor - 1) + $unit)}]
+            foreach row $window {
+                set level [lindex $row $column]
+                if {$level < $lowest} { set lowest $level }
+                if {$level > $highest} { set highest $level }
+            }
+        }
+        set step $::rectify::guard_step_v
+        set first [expr {int(floor(($lowest - $::rectify::guard_margin_v) / $step))}]
+        set last [expr {int(ceil(($highest + $::rectify::guard_margin_v) / $step))}]
+        set levels {}
+        for {set index $first} {$index <= $last} {incr index} {
+            lappend levels [expr {$index * $step}]
+        }
+        dict set ranges $unit $levels
+    }
 
-.control
-let f0_target = 1000
-.endc
-.include "@ROOT@/bench/tune_f0.inc"
-.include "@ROOT@/bench/tune_check.inc"
-
-.control
-destroy all
-tran 1u 6.5m 0 1u
-let swing_11 = v(xdut.xcore.xr1_g1) - v(xdut.vqfg)
-let swing_12 = v(xdut.xcore.xr1_g2) - v(xdut.vqfg)
-let swing_13 = v(xdut.xcore.xr1_g3) - v(xdut.vqfg)
-let swing_21 = v(xdut.xcore.xr2_g1) - v(xdut.vqfg)
-let swing_22 = v(xdut.xcore.xr2_g2) - v(xdut.vqfg)
-let swing_23 = v(xdut.xcore.xr2_g3) - v(xdut.vqfg)
-wrdata swing_11.txt swing_11
-wrdata swing_12.txt swing_12
-wrdata swing_13.txt swing_13
-wrdata swing_21.txt swing_21
-wrdata swing_22.txt swing_22
-wrdata swing_23.txt swing_23
-meas tran vqfg_tuned avg v(xdut.vqfg) from=5.5m to=6.5m
-print vqfg_tuned > vqfg.txt
-.endc
-.end
-}]
-    set vqfg [lindex [read_columns_value [file join $folder vqfg.txt]] 0]
-
-    # 2: leak onto one gate, and the gate sensitivity of one resistor
+    # Leak tables of the lone cell
     set channel [open [file join $folder gates.spice] w]
     puts $channel [gates_cell $netlist]
     close $channel
-    set low [expr {$vqfg - 0.25}]
-    set high [expr {$vqfg + 0.25}]
+
     # At a gmin this far below the leak, a few sweep points can fail to
     # converge whatever the stepping, and which ones moves with gmin. The
     # sweep is repeated at the next gmin of a fixed list until one run has no
     # failed point. At ss_cold, 1e-16 S moved the leak by under 3 % against
     # 1e-18 S, and every gmin of the list is lower.
-    set swept 0
-    foreach gmin {1e-17 3e-18 3e-17 1e-18} {
-        set deck [string map [list @HEADER@ $header @NETLIST@ $netlist @VQFG@ $vqfg @VREF@ $vref @LOW@ $low @HIGH@ $high @GMIN@ $gmin] {* rectify: leak onto one QFG gate
-.include "@HEADER@"
-.include "gates.spice"
-
-vdd   vdd  0 {vdd}
-vq    vqfg 0 @VQFG@
-va    a    0 @VREF@
-vb    b    0 @VREF@
-vpre  pre  0 0
-vg1   g1   0 @VQFG@
-vg2   g2   0 @VQFG@
-vg3   g3   0 @VQFG@
-x1 a b vqfg pre vdd 0 g1 g2 g3 qfg_resistor_gates
-
-* gmin far below the junction and channel leak of the gate
-.option gmin=@GMIN@ abstol=1e-18 itl1=500 itl2=500
-
-.control
-dc vg1 @LOW@ @HIGH@ 0.001
-let leak = -i(vg1)
-wrdata leak.txt leak
-destroy all
-
-dc va 0.899 0.901 0.002
-let r_held = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
-print r_held > r_held.txt
-destroy all
-alter vg1 dc = @VQFG@ + 0.001
-alter vg2 dc = @VQFG@ + 0.001
-alter vg3 dc = @VQFG@ + 0.001
-dc va 0.899 0.901 0.002
-let r_raised = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
-print r_raised > r_raised.txt
-.endc
-.end
-}]
-        if {[catch {run_deck $folder leak $deck 1} message]} {
-            if {![string match "*did not converge*" $message]} {
-                error $message
+    set tables {}
+    foreach unit $::rectify::gates {
+        set swept 0
+        foreach gmin $::rectify::gmin_list {
+            file delete [file join $folder leak_$unit.txt]
+            set deck [leak_deck $header $unit [dict get $ranges $unit] $gmin]
+            if {[catch {run_deck $folder leak_$unit $deck 1} message]} {
+                if {![string match "*did not converge*" $message]} {
+                    error $message
+                }
+                puts "rectify: leak sweep of gate $unit at gmin $gmin did not converge, next gmin"
+                continue
             }
-            puts "rectify: leak sweep at gmin $gmin did not converge, next gmin"
-            continue
+            set swept 1
+            puts [format "${prefix}_gmin_s = %g" $gmin]
+            break
         }
-        set swept 1
-        puts [format "rect_gmin_s = %g" $gmin]
-        break
-    }
-    if {!$swept} {
-        error "the leak sweep did not converge at any gmin of the list"
+        if {!$swept} {
+            error "the leak sweep of gate $unit did not converge at any gmin of the list"
+        }
+        set table [read_leak_table [file join $folder leak_$unit.txt]]
+        set expected [expr {int(round(2.0 * $::rectify::error_span_v / $::rectify::error_step_v)) + 1}]
+        if {[llength [dict get $table errors]] != $expected
+                || [llength [dict get $table levels]] != [llength [dict get $ranges $unit]]} {
+            error "leak table of gate $unit is [llength [dict get $table errors]] by\
+                [llength [dict get $table levels]], expected $expected by [llength [dict get $ranges $unit]]"
+        }
+        dict set tables $unit $table
     }
 
-    # 3: shifts and f0
-    set table {}
-    foreach row [read_columns [file join $folder leak.txt] 2] {
-        lassign $row voltage current
-        lappend table [list [expr {$voltage - $vqfg}] $current]
+    # Gate sensitivity at the gates' levels before release
+    set levels {}
+    foreach unit $::rectify::gates {
+        lappend levels [expr {0.5 * ([lindex $before [expr {2 * ($unit - 1)}]]
+                                    + [lindex $before [expr {2 * ($unit + 2)}]])}]
     }
-    set held [lindex [read_columns_value [file join $folder r_held.txt]] 0]
-    set raised [lindex [read_columns_value [file join $folder r_raised.txt]] 0]
+    file delete [file join $folder r_held.txt] [file join $folder r_raised.txt]
+    run_deck $folder beta [beta_deck $header $vref $levels]
+    set held [read_value [file join $folder r_held.txt]]
+    set raised [read_value [file join $folder r_raised.txt]]
     if {$held <= 0 || $raised <= 0} {
         error "resistance not positive: $held, $raised"
     }
     set beta [expr {log($raised / $held) / 0.001}]
 
+    # Settled shifts and f0
     set shifts {}
-    foreach resistor {1 2} {
+    set tracking {}
+    set moves {}
+    foreach resistor $::rectify::resistors {
         set list {}
-        foreach gate {1 2 3} {
-            set rows [read_columns [file join $folder swing_$resistor$gate.txt] 2]
-            set end [lindex $rows end 0]
-            set swing {}
-            foreach row $rows {
-                if {[lindex $row 0] >= $end - 1e-3} {
-                    lappend swing $row
-                }
+        foreach unit $::rectify::gates {
+            set column [expr {2 * (3 * ($resistor - 1) + $unit) - 1}]
+            set samples {}
+            foreach row $window {
+                lappend samples [list [lindex $row 0] [lindex $row $column] [lindex $row $column+1]]
             }
-            set shift [zero_mean_shift $table $swing]
-            lappend list $shift
-            puts [format "rect_shift_mv = %.4f" [expr {$shift * 1e3}]]
+            set level [settled_level [dict get $tables $unit] $samples]
+            lappend list [expr {$level - [lindex $before $column-1]}]
+            lappend tracking [tracking_error $samples]
+            lappend moves [expr {[time_mean $samples 2] - [lindex $before $column]}]
         }
         lappend shifts $list
     }
-    set ratio [f0_ratio [lindex $shifts 0] [lindex $shifts 1] $beta]
-    puts [format "rect_vqfg_v = %.5f" $vqfg]
-    puts [format "rect_beta_per_mv = %.5f" [expr {$beta / 1e3}]]
-    puts [format "rect_f0_shift_pct = %.3f" [expr {100.0 * ($ratio - 1.0)}]]
-}
 
-# Value of a one-line 'name = number' file written by ngspice's print
-proc rectify::read_columns_value {path} {
-    if {![file readable $path]} {
-        error "no file $path"
+    # The guard's own move from release is printed beside the shift, because
+    # the gate follows its guard's mean whatever the leak.
+    foreach shift [concat {*}$shifts] {
+        puts [format "${prefix}_shift_mv = %.4f" [expr {$shift * 1e3}]]
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {=\s*([-+0-9.eE]+)\s*$} [string trim $text] -> value] || ![string is double -strict $value]} {
-        error "$path: no value in: [string trim $text]"
+    foreach move $moves {
+        puts [format "${prefix}_guard_move_mv = %.4f" [expr {$move * 1e3}]]
     }
-    return [list $value]
+    foreach error $tracking {
+        puts [format "${prefix}_track_mv = %.4f" [expr {$error * 1e3}]]
+    }
+    set ratio [f0_ratio [lindex $shifts 0] [lindex $shifts 1] $beta]
+    puts [format "${prefix}_beta_per_mv = %.5f" [expr {$beta / 1e3}]]
+    puts [format "${prefix}_f0_shift_pct = %.3f" [expr {100.0 * ($ratio - 1.0)}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {rectify::main} message]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh scripts/rectify.tcl ?mains?"
+        exit 1
+    }
+    set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tone"}]
+    if {[catch {rectify::main $mode} message]} {
         puts stderr "rectify: $message"
         exit 1
     }

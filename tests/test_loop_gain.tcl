@@ -113,9 +113,9 @@ proc figure {lines name} {
     return $values
 }
 
-test default_loops {without names, the four amplifier loops and the four tuning loops are read} -body {
+test default_loops {without names, the four amplifier loops and the sixteen gate_bias loops are read} -body {
     lrange $loop_gain::names 0 end
-} -result {hp bp lp cm tune_0v9_precharged tune_0v9_released tune_10hz_precharged tune_10hz_released}
+} -result {hp bp lp cm gb1a_0v9_precharged gb1c_0v9_precharged gb2a_0v9_precharged gb2c_0v9_precharged gb1a_0v9_released gb1c_0v9_released gb2a_0v9_released gb2c_0v9_released gb1a_10hz_precharged gb1c_10hz_precharged gb2a_10hz_precharged gb2c_10hz_precharged gb1a_10hz_released gb1c_10hz_released gb2a_10hz_released gb2c_10hz_released}
 
 # Two unequal loops in both orders: each figure follows its own file
 test each_loop_its_own {every loop is printed under its own name, in both orders} -setup {
@@ -133,16 +133,16 @@ test each_loop_its_own {every loop is printed under its own name, in both orders
         set lines [loop_gain::report $scratch $loop_gain::names]
         set margins [figure $lines pm_deg]
         lappend result [llength $margins]
-        lappend result [format %.1f [lindex [figure $lines pm_tune_0v9_precharged_deg] 0]]
-        lappend result [format %.1f [lindex [figure $lines pm_tune_10hz_released_deg] 0]]
-        lappend result [format %.1f [lindex $margins 4]] [format %.1f [lindex $margins 7]]
+        lappend result [format %.1f [lindex [figure $lines pm_gb1a_0v9_precharged_deg] 0]]
+        lappend result [format %.1f [lindex [figure $lines pm_gb2c_10hz_released_deg] 0]]
+        lappend result [format %.1f [lindex $margins 4]] [format %.1f [lindex $margins 19]]
     }
     set result
 } -cleanup {
     file delete -force $scratch
-} -result {8 51.9 32.7 51.9 32.7 8 32.7 51.9 32.7 51.9}
+} -result {20 51.9 32.7 51.9 32.7 20 32.7 51.9 32.7 51.9}
 
-test missing_tuning_loop {a folder without one tuning loop fails} -setup {
+test missing_tuning_loop {a folder without one gate_bias loop fails} -setup {
     file delete -force $scratch
 } -body {
     foreach name [lrange $loop_gain::names 0 end-1] {
@@ -151,6 +151,6 @@ test missing_tuning_loop {a folder without one tuning loop fails} -setup {
     loop_gain::report $scratch $loop_gain::names
 } -cleanup {
     file delete -force $scratch
-} -returnCodes error -match glob -result {*no file*tune_10hz_released_loop.txt}
+} -returnCodes error -match glob -result {*no file*gb2c_10hz_released_loop.txt}
 
 cleanupTests

@@ -232,6 +232,7 @@ proc ideal_parameters {folder resistance} {
     set flat [lrepeat 13 1.0]
     set shapes [lrepeat 10 $flat]
     set parameters [list VDD0 1.8 VOS_CM 0.0 G_CM 0.0 G_Q 0.0 G_GATE 0.0 \
+        W_1 [expr {7.0 / 9.0}] W_2 [expr {4.0 / 9.0}] W_3 [expr {1.0 / 9.0}] \
         A0 1e7 GBW 1e12 VOS_OTA 0.0 A_DD 0.0 \
         R_IN 2e5 R_FB 2e5 R_LP 2e5 R_BP 6e5 R_CM 3e5 C_INT 5e-12]
     characterise::write_parameters [file join $folder khn_params.svh] $parameters $tune $shapes
@@ -262,6 +263,40 @@ test model-missing-parameters {a folder with no parameters fails to compile} -bo
     characterise::model_f0 $folder 0.45 1.8 1000.0
 } -returnCodes error -match glob -result {iverilog failed*}
 
+# ------------------------------------------------------------------------------
+# Precharge with a signal present
+# ------------------------------------------------------------------------------
+
+# Lines of tests/cases/guard_release_tb.sv run on the ideal model, each a list
+# of its numbers
+proc guard_release {name} {
+    set folder [makeDirectory $name]
+    ideal_parameters $folder 31.830989e6
+    set binary [file join $folder guard_release.vvp]
+    exec iverilog -g2012 -I $folder -o $binary [file join $::root model khn_model.sv] \
+        [file join $::cases guard_release_tb.sv] 2>@1
+    set output [exec vvp -n $binary 2>@1]
+    if {![regexp -line {^guard_release: peak (\S+) held (\S+) (\S+) (\S+)$} $output -> peak g1 g2 g3]
+            || ![regexp -line {^guard_release: half (\S+) gate (\S+)$} $output -> trough half]
+            || ![regexp -line {^guard_release: period (\S+) gate (\S+)$} $output -> later whole]} {
+        error "guard_release: $output"
+    }
+    return [list $peak [list $g1 $g2 $g3] $half $whole]
+}
+
+# The ideal parameters put the gates' level at vcm - 0.58 V for vtune = 0.45
+test guard-release-peak {a release at hp's peak stores w_k times the peak on gate k} -body {
+    lassign [guard_release guard_peak] peak held
+    set ratios [lmap gate $held {format %.4f [expr {($gate - 0.32) / $peak}]}]
+    list [expr {$peak > 0.04}] $ratios
+} -result {1 {0.7778 0.4444 0.1111}}
+
+test guard-release-hold {in hold, gate 1 swings with hp about the level and returns to its stored value} -body {
+    lassign [guard_release guard_hold] peak held half whole
+    set swing [expr {7.0 / 9.0 * $peak}]
+    list [expr {abs($half - 0.32 + $swing) < 0.02 * $swing}] \
+        [expr {abs($whole - [lindex $held 0]) < 0.01 * $swing}]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Sweeps

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias_mirror bench current fan-out to five blocks} -900 -800 0 0 0.5 0.5 {}
+T {bias_mirror bench current fan-out to six blocks} -900 -800 0 0 0.5 0.5 {}
 C {ipin.sym} -900 -570 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -900 -540 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -510 0 0 {name=p3 lab=ibias}
@@ -12,7 +12,8 @@ C {opin.sym} -900 -480 0 0 {name=p4 lab=ib_sum}
 C {opin.sym} -900 -450 0 0 {name=p5 lab=ib_int1}
 C {opin.sym} -900 -420 0 0 {name=p6 lab=ib_int2}
 C {opin.sym} -900 -390 0 0 {name=p7 lab=ib_cm}
-C {opin.sym} -900 -360 0 0 {name=p8 lab=ib_tune}
+C {opin.sym} -900 -360 0 0 {name=p8 lab=ib_gb1}
+C {opin.sym} -900 -330 0 0 {name=p9 lab=ib_gb2}
 C {sky130_fd_pr/nfet_01v8.sym} -500 -500 0 0 {name=MN0 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -530 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -520 -500 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -57,12 +58,12 @@ C {lab_pin.sym} -520 -250 0 0 {name=l26 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -480 -280 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -480 -250 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {one size as MP0: 1 uA} -460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=MP5 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -220 0 0 {name=l29 sig_type=std_logic lab=ib_tune}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -250 0 0 {name=MP5 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -220 0 0 {name=l29 sig_type=std_logic lab=ib_gb1}
 C {lab_pin.sym} -220 -250 0 0 {name=l30 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} -180 -280 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -250 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {one size as MP0: 1 uA} -160 -210 0 0 0.2 0.2 {}
+T {half of MP0: 0.5 uA to the first gate_bias} -160 -210 0 0 0.2 0.2 {}
 C {capa.sym} 100 -250 0 0 {name=CW1 m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} 100 -280 0 0 {name=l33 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 100 -220 0 0 {name=l34 sig_type=std_logic lab=vss}
@@ -84,5 +85,14 @@ C {capa.sym} -200 0 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic c
 C {lab_pin.sym} -200 -30 0 0 {name=l43 sig_type=std_logic lab=ib_cm}
 C {lab_pin.sym} -200 30 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {capa.sym} 100 0 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {lab_pin.sym} 100 -30 0 0 {name=l45 sig_type=std_logic lab=ib_tune}
+C {lab_pin.sym} 100 -30 0 0 {name=l45 sig_type=std_logic lab=ib_gb1}
 C {lab_pin.sym} 100 30 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP6 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=l47 sig_type=std_logic lab=ib_gb2}
+C {lab_pin.sym} 380 0 0 0 {name=l48 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 420 -30 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 0 0 0 {name=l50 sig_type=std_logic lab=vdd}
+T {half of MP0: 0.5 uA to the second gate_bias} 440 40 0 0 0.2 0.2 {}
+C {capa.sym} 700 0 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 700 -30 0 0 {name=l51 sig_type=std_logic lab=ib_gb2}
+C {lab_pin.sym} 700 30 0 0 {name=l52 sig_type=std_logic lab=vss}

@@ -7,7 +7,9 @@ low-pass, band-pass and high-pass outputs with Q = 1. One tuning voltage
 quasi-floating-gate (QFG) MOS resistors, three pfet_01v8 units in series in
 weak inversion, each with its own capacitively averaged gate. Every
 amplifier and the tuning are referred to a buffered common mode (vcm), not
-to VDD.
+to VDD. Each QFG gate's switch and junctions return to a guard node that
+carries the gate's own ideal waveform, so a sustained signal does not move
+the stored gate voltage.
 
 ## 1 Block diagram
 
@@ -27,9 +29,10 @@ The integrators and their QFG resistors are the core (khn_core).
                                                    +--C_int 5 pF-------+
                                                         vcm --(+)
 
-  vref  --> cm_buffer      --> vcm    every (+) input, r_cm, tuning replica
-  vtune --> tune_generator --> vqfg   QFG gates through the precharge switches
-  ibias --> bias_mirror    --> 1 uA to each amplifier and to the tuning
+  vref  --> cm_buffer      --> vcm    every (+) input, r_cm, gate_bias replicas
+  vtune --> gate_bias (x2) --> guard nodes of the three gates of each QFG
+            hp or bp            resistor, which precharge copies onto the gates
+  ibias --> bias_mirror    --> 1 uA to each amplifier, 0.5 uA to each gate_bias
 ```
 
 ## 2 Results
@@ -154,7 +157,7 @@ The project is laid out by view, one block a file.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics: miller_ota, qfg_resistor, tune_generator, cm_buffer, bias_mirror |
+| xschem | leaf schematics: miller_ota, qfg_resistor, gate_bias, cm_buffer, bias_mirror |
 | netlist | khn_core.spice and khn_filter.spice, the levels above the leaves |
 | layout | Magic scripts of the drawn cells: qfg_resistor, miller_ota and khn_core |
 | bench | one ngspice deck for each bench, and the shared fixture and tuning search |
