@@ -467,3 +467,189 @@ keeps the B units' centroid on that of the A units. The drawn cell gives
 0.34, 0.94 and 0.36 %, and 0.33, 0.93 and 0.37 % once the release dummies
 are 0.18 um long. From ten to eleven units the ss_cold figure rises and the
 ff_hot one falls, and none of the counts tried brings both below 0.8 %.
+
+1.31 Release step on the extracted core
+---------------------------------------
+
+The release_step row of signoff/khn.toml missed at every corner on the
+extracted core, with a common step of +0.28 to +0.74 mV and gate 3 of
+resistor 2 at -0.22 to -0.37 mV. Copies of the precharge deck at tt, run on
+the extraction with chosen coupling capacitors moved to vss, separated the
+causes. The outlier came from the met4 guard tracks of resistor 2, which ran
+beside and over the precharge line for their whole length (1.31 fF from
+r2vg3 to precharge). With every coupling of the guard tracks to other nets
+moved to vss, the six gates read +0.63 to +0.90 mV. Of that common step,
+about 0.3 mV came from precharge_b into the guard nodes and 0.2 mV from
+precharge_b into the switch gates (1.3 fF, their met2 lines side by side
+across the tubs). Both keep the guard high or the switch on while MH dumps
+the switch gate's charge into the guard, which lifts it by some 100 mV for
+tens of ns. The remainder, +0.26 to +0.36 mV with every local coupling moved
+to vss as well, follows the speed of the switch gate's fall, which the
+extracted load on precharge_b slows.
+
+The channel under the resistors was redrawn. Each guard node runs on a met2
+track between vss shields, under a vss plane on met4, from the left edge to
+one common end, so the six guard nets carry 49.6 to 50.5 fF each and less
+than 0.1 fF to one another. The precharge line runs above the tracks and x1
+over the plane, and the channel grows from 7.0 to 8.7 um (29,121 to 29,576
+um^2). In the cell, precharge stops at the inverter and the vdd line lies
+between the switch gate line and precharge_b, which brings the switch
+gate's coupling to precharge_b from 1.3 to 0.27 fF. MS is 0.67 um long
+instead of 0.5 um, MX 0.15 um (the kit's minimum) instead of 0.18 um, and
+MU 0.5 um instead of 0.15 um (1.32). The shorter dummy also lowers qfg_hd2
+to 0.33, 0.92 and 0.36 %. The planted fault release_dummy_on_precharge then
+tied the dummies' gates to no metal in the layout, and its layout hunk now
+draws the precharge line back over the tubs.
+
+The table below gives each gate's step (precharge bench, extracted core).
+
+.. list-table:: Release step before and after the rework (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Layout
+     - r1 g1
+     - r1 g2
+     - r1 g3
+     - r2 g1
+     - r2 g2
+     - r2 g3
+   * - tt
+     - before
+     - 0.593
+     - 0.511
+     - 0.496
+     - 0.494
+     - 0.412
+     - -0.310
+   * - tt
+     - after
+     - -0.036
+     - 0.045
+     - 0.094
+     - 0.012
+     - 0.027
+     - 0.067
+   * - ss_cold
+     - before
+     - 0.409
+     - 0.362
+     - 0.382
+     - 0.320
+     - 0.277
+     - -0.370
+   * - ss_cold
+     - after
+     - -0.098
+     - 0.008
+     - 0.083
+     - -0.065
+     - -0.012
+     - 0.060
+   * - ff_hot
+     - before
+     - 0.744
+     - 0.653
+     - 0.626
+     - 0.615
+     - 0.536
+     - -0.220
+   * - ff_hot
+     - after
+     - -0.077
+     - -0.008
+     - 0.068
+     - -0.027
+     - -0.019
+     - 0.034
+
+1.32 Pull-up leak into the guard taps
+-------------------------------------
+
+In the same precharge runs at ff_hot, every guard node stood 2.2 to 4.9 mV
+higher 10 us after release than before it (guard_drift_mv 3.57 mV) and
+stayed there, while the released gates kept their level. In hold MU is off
+with the supply across it, and its off current flows through MH into the
+guard's ladder tap. A DC run of the device alone at ff_hot gives 13 nA for
+W = 0.84 um and L = 0.15 um, and about 2 pA, set by the junctions, from
+L = 0.3 um up. MU is now 0.5 um long, and the guard drift at ff_hot is
+0.05 mV. The longer pull-up adds 0.1 to 0.2 mV to the release step, which
+the length of MS takes up.
+
+1.33 DRC of the longer switch and the new channel
+-------------------------------------------------
+
+The rework of 1.31 met five DRC failures on the way. An MS of 0.75 um put
+its p+ ring on the tub ring's n-well (nwell.5a, 7 in Magic), so the tub's
+left edge now follows the drawn MS. A tub sized for the longest MS, with MD
+following MX, left a gap of less than 1.27 um between MD's n-well and the
+ring (nwell.2a, hvi.5). The tub now follows the drawn MS and MX, and only
+the pull-up and the pins right of the last tub stand where an MS of 1 um
+and an MX of 0.3 um would put them, so neither length moves a pin. The
+core's vdd and precharge drops, 0.07 um off the cell's pins, formed met3
+notches at their new landing pads (met3.2) and are now aligned to them.
+The via3 pads that tie the met4 plane to the bottom shield were under the
+met3 minimum area (met3.6) and are 0.64 by 0.4 um. The plane came within
+0.3 um of the x1 stack's met4 pad, where wide met4 needs 0.4 um (met4.5b in
+Magic, m4.5ab in KLayout), so the stack sits higher in the gap.
+
+1.34 Leak sweep of rectify_mains with the longer pull-up
+--------------------------------------------------------
+
+With MU at 0.5 um, the rectify bench (extracted core) gives f0 shifts of
++0.34, +1.09 and -0.38 % at tt, ss_cold and ff_hot, against +0.25, +1.10
+and -7.24 % before, since the guards no longer carry the pull-up's leak.
+rectify_mains gives -0.77 % at ff_hot (-5.93 % before), but at tt and
+ss_cold the leak sweep of gate 1 fails at every gmin of its list, so the
+row is not measured there. Two to seven of its 8241 DC points fail to
+converge for any pull-up longer than 0.15 um (0.3, 0.5 and 1 um tried), and
+none with 0.15 um. The failures stay at gmin 1e-16 and 3e-16 S and with
+node sets on the switch gates, the inner nodes or precharge_b. The pull-up
+stays at 0.5 um, and the sweep's convergence is open.
+
+1.35 False operating point with the guard nodes
+-----------------------------------------------
+
+With gate_bias in the filter, ngspice's first operating point settled on a
+state with bp 0.23 V above vcm and the QFG units' inner nodes out of order
+(schematic, tt, precharge high or low). The tuning search then found vtune
+for 1 kHz in that state, and a transient from the same operating point ran
+at about 4.5 kHz, because it left that state within 200 us. The same
+netlist with three zero-volt sources added converged to the proper state,
+so the state is a second solution of the DC equations and not a circuit
+fault. The fixture and the stability bench now give ngspice a start of
+vref on hp, bp and lp (.nodeset), after which the search and the transient
+agree (1000 Hz tuned, f0 from the tone within the known 7 % of a released
+gate).
+
+1.36 gate_bias loop margin
+--------------------------
+
+The first gate_bias (replicas of sixteen QFG units, 0.5 uA followers,
+0.2 pF from the replica's drain to its source) had 28 degrees of margin at
+vtune = 0.9 V, tt, on the schematic (stability bench). The loop's second
+pole is the follower's 1/gm against the replica's 2 pF of gate
+capacitance, near 1 MHz, while the crossover sat at 1.7 MHz. 0.8 and
+1.8 pF moved the margin to 31 and 38 degrees, because the replica's drain
+already carries about 0.5 pF. The mended loop has a stack of eight devices
+at W/L = 0.05, which halves I_t at every vtune and puts f0 at vtune = 0.9 V
+near 17 kHz, followers of 1 uA from a 0.5 uA input (2 uA a cell), and a
+1.8 pF capacitor with about 70 kOhm in series, whose zero sits near the
+follower's pole. A 100 kOhm zero left 59 degrees at tt and 150 kOhm 45
+degrees, so the resistor is 150 um of res_high_po. The worst margin is
+62.6 degrees (ff_hot, vtune = 0.9 V, precharge low) in the sign-off run on
+the extracted core.
+
+1.37 Guard kick with a slow precharge edge
+------------------------------------------
+
+A 100 us precharge pulse during a 50 mV tone (tracking bench, schematic,
+tt) first stored +15 mV on gate 1 when precharge fell in 1 us. While
+precharge_b rises slowly, MU and MH conduct together and their current,
+with sw_k's own charge, lands on the guard tap (about 250 kOhm) while the
+switch is still on, and the gate follows the tap up by 115 mV before the
+switch opens. With 1 ns, 10 ns, 100 ns and 300 ns edges the stored error
+is 0.6, 1.0, 12 and 13 mV. The bench drives precharge with 1 ns edges, as
+every bench does, and the datasheet gives a fall time of 10 ns or less as
+an operating rule.
+

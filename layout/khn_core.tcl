@@ -221,7 +221,7 @@ set qfg_width    72.54
 set qfg_height   47.455
 set qfg_gap      4.0
 set ota_gap      6.0
-set channel_qfg  7.0
+set channel_qfg  8.7
 set ring_width   1.0
 set margin       1.0
 
@@ -342,30 +342,48 @@ pin vdd m3 [expr {$vdd_x - 0.5}] [expr {$vdd_bottom + 5.0}] [expr {$vdd_x + 0.5}
 # ------------------------------------------------------------------------------
 # Pins from the cell's own origin: a (met2) and b (met3) at mid height,
 # vg1 to vg3 under their tubs and vdd and precharge (met3) on the bottom
-# edge, vss (met1) along it.
+# edge, vss (met1) along it. From the OTA up, the channel holds the vdd
+# landings, the guard tracks, bp, precharge and, above them, x1.
 
 set pin_y [expr {$qfg_y + 23.84}]
 set ota_top [expr {$ota1_y + $ota_height}]
-set track_vdd [expr {$ota_top + 0.75}]
-set track_precharge [expr {$ota_top + 3.1}]
-set track_x1 [expr {$ota_top + 4.8}]
-set track_bp [expr {$ota_top + 6.4}]
+set track_vdd [expr {$ota_top + 1.0}]
+set guard_bottom [expr {$ota_top + 1.55}]
+set plane_top [expr {$qfg_y - 1.9}]
+set track_bp [expr {$qfg_y - 1.35}]
+set track_precharge [expr {$qfg_y - 0.55}]
+set stack_x1 [expr {$qfg_y - 0.5}]
+set track_x1 [expr {$qfg_y - 2.1}]
 set gap_x1 [expr {$qfg1_x + $qfg_width + 1.0}]
 set gap_bp [expr {$qfg2_x - 1.0}]
+
+# Minimum via2 that fits a 0.37 um met2 track, with a via3 above it for
+# top 4, where the met3 pad is widened to its minimum area
+proc small_via {x y {top 3}} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    if {$top == 3} {
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    } else {
+        rect m3 [expr {$x - 0.32}] [expr {$y - 0.2}] [expr {$x + 0.32}] [expr {$y + 0.2}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    }
+}
 
 # hp on the left edge
 rect m2 0.5 [expr {$pin_y - 0.16}] [expr {$qfg1_x + 0.3}] [expr {$pin_y + 0.16}]
 pin hp m2 0.5 [expr {$pin_y - 0.16}] 1.5 [expr {$pin_y + 0.16}]
 
-# x1: b of resistor 1 down the gap, then across on met5
+# x1: b of resistor 1 down the gap, then across on met5 over the vss plane
 rect m3 [expr {$qfg1_x + $qfg_width - 0.3}] [expr {$pin_y - 0.5}] [expr {$gap_x1 + 0.4}] [expr {$pin_y + 0.5}]
-rect m3 [expr {$gap_x1 - 0.4}] $track_x1 [expr {$gap_x1 + 0.4}] [expr {$pin_y + 0.5}]
-stack $gap_x1 $track_x1 3 5
-rect m5 [expr {$gap_x1 - 1.0}] [expr {$track_x1 - 1.0}] [expr {$cint(x1_bus) + 1.0}] [expr {$track_x1 + 1.0}]
+rect m3 [expr {$gap_x1 - 0.4}] $stack_x1 [expr {$gap_x1 + 0.4}] [expr {$pin_y + 0.5}]
+stack $gap_x1 $stack_x1 3 5
+rect m5 [expr {$gap_x1 - 1.0}] [expr {$track_x1 - 0.8}] [expr {$cint(x1_bus) + 1.0}] [expr {$track_x1 + 0.8}]
 
 # bp: along the channel on met2 and up the gap into a of resistor 2
-rect m2 [expr {$gap_bp - 0.3}] [expr {$track_bp - 0.3}] [expr {$cint(bp_bus) + 1.0}] [expr {$track_bp + 0.3}]
-rect m2 [expr {$gap_bp - 0.3}] [expr {$track_bp - 0.3}] [expr {$gap_bp + 0.3}] [expr {$pin_y + 0.16}]
+rect m2 [expr {$gap_bp - 0.2}] [expr {$track_bp - 0.2}] [expr {$cint(bp_bus) + 1.0}] [expr {$track_bp + 0.2}]
+rect m2 [expr {$gap_bp - 0.3}] [expr {$track_bp - 0.2}] [expr {$gap_bp + 0.3}] [expr {$pin_y + 0.16}]
 rect m2 [expr {$gap_bp - 0.3}] [expr {$pin_y - 0.16}] [expr {$qfg2_x + 0.3}] [expr {$pin_y + 0.16}]
 
 # x2: b of resistor 2 up to met4 and across to x2
@@ -373,40 +391,72 @@ rect m3 [expr {$column_right - 0.3}] [expr {$pin_y - 0.5}] [expr {$column_right 
 stack [expr {$column_right + 2.0}] $pin_y 3 4
 rect m4 [expr {$column_right + 1.6}] [expr {$pin_y - 0.4}] [expr {$cint(x2_bus) + 1.0}] [expr {$pin_y + 0.4}]
 
-# precharge and vdd of both resistors
-rect m1 1.5 [expr {$track_precharge - 0.3}] [expr {$qfg2_x + 64.5}] [expr {$track_precharge + 0.3}]
-pin precharge m1 2.0 [expr {$track_precharge - 0.3}] 3.0 [expr {$track_precharge + 0.3}]
+# precharge and vdd of both resistors. vdd crosses the guard tracks on
+# met3 and steps down to the OTA's rail 1.0 um above it, where met3 still
+# clears the Cc plates (capm.11).
+rect m1 1.5 [expr {$track_precharge - 0.15}] [expr {$qfg2_x + 64.6}] [expr {$track_precharge + 0.15}]
+pin precharge m1 2.0 [expr {$track_precharge - 0.15}] 3.0 [expr {$track_precharge + 0.15}]
 foreach x [list $qfg1_x $qfg2_x] {
-    set pin_vdd [expr {$x + 62.74}]
-    set pin_precharge [expr {$x + 63.74}]
+    set pin_vdd [expr {$x + 63.04}]
+    set pin_precharge [expr {$x + 64.04}]
     rect m3 [expr {$pin_precharge - 0.2}] $track_precharge [expr {$pin_precharge + 0.2}] [expr {$qfg_y + 0.3}]
     stack $pin_precharge $track_precharge 1 3
-    # The upper OTA's Cc plates lie just under its rail and keep met3 away,
-    # so vdd leaves met3 above the x1 track and comes down on met2.
-    set drop [expr {$ota_top + 5.3}]
-    rect m3 [expr {$pin_vdd - 0.2}] $drop [expr {$pin_vdd + 0.2}] [expr {$qfg_y + 0.3}]
-    via via2 $pin_vdd $drop 0.4
-    rect m2 [expr {$pin_vdd - 0.2}] $track_vdd [expr {$pin_vdd + 0.2}] $drop
-    via via1 $pin_vdd $track_vdd 0.4
+    rect m3 [expr {$pin_vdd - 0.2}] $track_vdd [expr {$pin_vdd + 0.2}] [expr {$qfg_y + 0.3}]
+    stack $pin_vdd $track_vdd 1 3
     rect m1 [expr {$pin_vdd - 0.3}] [expr {$ota_top - 0.5}] [expr {$pin_vdd + 0.3}] $track_vdd
 }
 
-# Guard nodes on met4 tracks to the left edge, each dropping from its pin
-# on met3. Resistor 2's tracks pass under the x1 stack in the gap, and
-# their drops end 1.4 um above the upper OTA's Cc plates (capm.11).
+# Guard tracks
+# Each guard node runs on a met2 track between vss shields, under a vss
+# plane on met4, from the left edge to one common end past the last drop,
+# so the six nodes carry the same wire. Tracks of equal gate are
+# neighbours, listed from the bottom. The drops are met3, and a strip of
+# the plane covers each up to the resistor, since x1 passes over those of
+# resistor 2.
 set guard_pins {2.5 26.68 50.86}
-foreach {resistor offsets} {
-    2 {1.0 1.9 2.8}
-    1 {3.7 4.6 5.5}
-} {
-    foreach pin $guard_pins offset $offsets gate {1 2 3} {
-        set x [expr {[set qfg${resistor}_x] + $pin}]
-        set y [expr {$ota_top + $offset}]
-        rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$qfg_y + 0.3}]
-        via via3 $x $y 0.4
-        rect m4 0.5 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-        pin r${resistor}vg$gate m4 0.5 [expr {$y - 0.15}] 1.5 [expr {$y + 0.15}]
-    }
+set guard_order {2 3 1 3 2 2 1 2 2 1 1 1}
+set guard_end [expr {$qfg2_x + [lindex $guard_pins end] + 1.0}]
+set shield_end [expr {$guard_end + 0.3}]
+
+# track heights; the outer shields are 0.4 um wide to take the plane's vias
+set y $guard_bottom
+set shields [list [list $y [expr {$y + 0.4}]]]
+set y [expr {$y + 0.4}]
+foreach {resistor gate} $guard_order {
+    set track [expr {$y + 0.14 + 0.185}]
+    set track_y(r${resistor}vg$gate) $track
+    set y [expr {$track + 0.185 + 0.14}]
+    set width [expr {[llength $shields] == 6 ? 0.4 : 0.14}]
+    lappend shields [list $y [expr {$y + $width}]]
+    set y [expr {$y + $width}]
+}
+
+# shields, tied to the guard ring at the left edge
+foreach shield $shields {
+    lassign $shield y1 y2
+    rect m2 0.2 $y1 $shield_end $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    rect m1 0.19 [expr {$y - 0.16}] 0.51 [expr {$y + 0.16}]
+    rect m2 0.19 [expr {$y - 0.16}] 0.51 [expr {$y + 0.16}]
+    rect via1 0.22 [expr {$y - 0.13}] 0.48 [expr {$y + 0.13}]
+}
+
+# plane, tied to the bottom shield
+rect m4 0.5 $guard_bottom $shield_end $plane_top
+set y [expr {$guard_bottom + 0.2}]
+foreach x {15.0 40.0 70.0 95.0 118.0} {
+    small_via $x $y 4
+}
+
+# tracks, pins and drops
+foreach {resistor gate} $guard_order {
+    set x [expr {[set qfg${resistor}_x] + [lindex $guard_pins [expr {$gate - 1}]]}]
+    set y $track_y(r${resistor}vg$gate)
+    rect m2 0.9 [expr {$y - 0.185}] $guard_end [expr {$y + 0.185}]
+    pin r${resistor}vg$gate m2 0.9 [expr {$y - 0.185}] 1.9 [expr {$y + 0.185}]
+    small_via $x $y
+    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$qfg_y + 0.3}]
+    rect m4 [expr {$x - 0.5}] $guard_bottom [expr {$x + 0.5}] $qfg_y
 }
 
 # vss strips of both resistors to the guard ring

@@ -2,8 +2,11 @@
 # qfg_resistor.tcl   Layout of the three-unit QFG resistor
 # ==============================================================================
 
-# MX length (0.15 to 0.3 um) and MD width, as in the schematic
-set release_length 0.18
+# MS, MX and MU lengths (MX 0.15 to 0.3 um) and MD width, as in the
+# schematic
+set switch_length  0.67
+set release_length 0.15
+set pull_up_length 0.5
 set dummy_width    3.5
 
 # ==============================================================================
@@ -32,22 +35,26 @@ set switch_x       2.6
 # A-side units by column and row, the other eleven B-side
 set a_units {{0 1} {0 3} {2 1} {2 3}}
 
-# tub rows and lines below the switch row
+# tub rows and lines below the switch row, with vdd between the switch's
+# gate line and precharge_b
 set hold_row         [expr {$device_row - 1.7}]
 set line_switch      [expr {$hold_row + 0.155}]
-set line_precharge_b [expr {$device_row - 2.3}]
-set line_vdd         [expr {$device_row - 2.9}]
+set line_vdd         [expr {$device_row - 2.3}]
+set line_precharge_b [expr {$device_row - 2.9}]
 set line_precharge   [expr {$device_row - 3.5}]
 set guard_via        [expr {$device_row - 4.1}]
 
 # tub of one slice from the slice's left edge, and the pull-up beside it,
-# which keeps the 4.5 um spacing of an unrelated n-well to a deep n-well
-set tub_left_offset  [expr {$switch_x - 2.3}]
-set tub_right_offset [expr {$switch_x + 1.68 + $release_length \
-                            + $dummy_width + 3.75}]
+# which keeps the 4.5 um spacing of an unrelated n-well to a deep n-well.
+# The pull-up and the pins stand where an MS of 1 um and an MX of 0.3 um
+# would put them, so either can change without moving a pin.
+set tub_left_offset  [expr {$switch_x - 2.05 - $switch_length / 2.0}]
+set tub_right_offset [expr {$switch_x + 1.43 + $switch_length / 2.0 \
+                            + $release_length + $dummy_width + 3.75}]
+set tub_room         [expr {$switch_x + 2.23 + $dummy_width + 3.75}]
 set tub_bottom       [expr {$device_row - 3.85}]
 set tub_top          [expr {$device_row + 2.2}]
-set pull_up_offset   [expr {$tub_right_offset + 4.6 + 1.055}]
+set pull_up_offset   [expr {$tub_room + 4.6 + 0.98 + $pull_up_length / 2.0}]
 
 # ==============================================================================
 # Drawing helpers
@@ -289,21 +296,23 @@ proc unit {slice x0} {
 # stands in the gap to the next tub, the last one beside the inverter.
 
 proc switches {slice x0} {
-    global device_row switch_x block_bottom release_length dummy_width \
-        hold_row line_switch line_precharge_b line_precharge line_vdd \
-        guard_via pull_up_offset
+    global device_row switch_x block_bottom switch_length release_length \
+        dummy_width hold_row line_switch line_precharge_b line_precharge \
+        line_vdd guard_via pull_up_offset pull_up_length
 
     set y            $device_row
     set half_width   [expr {$dummy_width / 2.0}]
     set ms_x         [expr {$x0 + $switch_x}]
-    set mx_x         [expr {$ms_x + 1.68 + $release_length / 2.0}]
+    set ms_half      [expr {$switch_length / 2.0}]
+    set mx_x         [expr {$ms_x + $ms_half + 1.43 + $release_length / 2.0}]
     set md_x         [expr {$mx_x + $release_length / 2.0 + $half_width + 1.92}]
     set mh_x         [expr {$ms_x - 0.22}]
     set mu_x         [expr {$x0 + $pull_up_offset}]
+    set mu_half      [expr {$pull_up_length / 2.0}]
     set strip_offset [expr {$release_length / 2.0 + 0.145}]
 
     device MS$slice sky130_fd_pr__nfet_01v8 \
-        {w 0.42 l 0.5 topc 0 botc 1} $ms_x $y
+        [list w 0.42 l $switch_length topc 0 botc 1] $ms_x $y
     device MX$slice sky130_fd_pr__nfet_01v8 \
         [list w 0.42 l $release_length topc 0 botc 1] $mx_x $y
     device MD$slice sky130_fd_pr__pfet_01v8 \
@@ -311,28 +320,28 @@ proc switches {slice x0} {
     device MH$slice sky130_fd_pr__nfet_01v8 \
         {w 0.42 l 0.15 topc 0 botc 1 guard 0} $mh_x $hold_row
     device MU$slice sky130_fd_pr__pfet_01v8 \
-        {w 0.84 l 0.15 topc 0 botc 1} $mu_x $y
+        [list w 0.84 l $pull_up_length topc 0 botc 1] $mu_x $y
 
     # gate node bar
-    foreach strip [list [expr {$ms_x + 0.395}] \
+    foreach strip [list [expr {$ms_x + $ms_half + 0.145}] \
                        [expr {$mx_x - $strip_offset}] \
                        [expr {$mx_x + $strip_offset}]] {
         rect metal1 [expr {$strip - 0.115}] [expr {$y + 0.3}] \
             [expr {$strip + 0.115}] [expr {$y + 0.7}]
     }
-    rect metal1 [expr {$ms_x + 0.28}] [expr {$y + 0.38}] \
+    rect metal1 [expr {$ms_x + $ms_half + 0.03}] [expr {$y + 0.38}] \
         [expr {$md_x - $half_width + 0.5}] [expr {$y + 0.7}]
 
     # sources to their rings, MX ring to MD ring
-    rect locali [expr {$ms_x - 0.9}] [expr {$y + 0.05}] \
-        [expr {$ms_x - 0.4}] [expr {$y + 0.25}]
+    rect locali [expr {$ms_x - $ms_half - 0.65}] [expr {$y + 0.05}] \
+        [expr {$ms_x - $ms_half - 0.15}] [expr {$y + 0.25}]
     rect locali [expr {$md_x - $half_width + 0.2}] [expr {$y - 1.2}] \
         [expr {$md_x - $half_width + 0.6}] [expr {$y - 0.6}]
     rect locali [expr {$mx_x + $release_length / 2.0 + 0.7}] [expr {$y - 0.3}] \
         [expr {$md_x - $half_width - 0.65}] [expr {$y - 0.1}]
 
     # gate node up to the top plates
-    set drop_x  [expr {$ms_x + 1.8}]
+    set drop_x  [expr {$ms_x + $ms_half + 1.55}]
     set stack_y [expr {$block_bottom - 1.42}]
     via1 $drop_x [expr {$y + 0.54}]
     rect metal2 [expr {$drop_x - 0.16}] [expr {$y + 0.54}] \
@@ -370,19 +379,20 @@ proc switches {slice x0} {
 
     # switch gate net to the pull-up's drain
     via1 $ms_x $line_switch
-    via1 [expr {$mu_x + 0.22}] $y
+    via1 [expr {$mu_x + $mu_half + 0.145}] $y
     rect metal2 [expr {$ms_x - 0.16}] [expr {$line_switch - 0.16}] \
-        [expr {$mu_x + 0.38}] [expr {$line_switch + 0.16}]
-    rect metal2 [expr {$mu_x + 0.06}] [expr {$line_switch - 0.16}] \
-        [expr {$mu_x + 0.38}] [expr {$y + 0.16}]
+        [expr {$mu_x + $mu_half + 0.305}] [expr {$line_switch + 0.16}]
+    rect metal2 [expr {$mu_x + $mu_half - 0.015}] [expr {$line_switch - 0.16}] \
+        [expr {$mu_x + $mu_half + 0.305}] [expr {$y + 0.16}]
 
     # pull-up source to its ring, ring to vdd, gate to precharge_b
-    rect locali [expr {$mu_x - 0.8}] [expr {$y + 0.05}] \
-        [expr {$mu_x - 0.2}] [expr {$y + 0.25}]
-    mcon [expr {$mu_x - 0.6}] [expr {$y - 1.075}]
-    rect metal1 [expr {$mu_x - 0.715}] $line_vdd [expr {$mu_x - 0.485}] \
+    set ring_x [expr {$mu_x - $mu_half - 0.525}]
+    rect locali [expr {$mu_x - $mu_half - 0.725}] [expr {$y + 0.05}] \
+        [expr {$mu_x - $mu_half - 0.125}] [expr {$y + 0.25}]
+    mcon $ring_x [expr {$y - 1.075}]
+    rect metal1 [expr {$ring_x - 0.115}] $line_vdd [expr {$ring_x + 0.115}] \
         [expr {$y - 1.075}]
-    via1 [expr {$mu_x - 0.6}] $line_vdd
+    via1 $ring_x $line_vdd
     rect metal1 [expr {$mu_x - 0.115}] $line_precharge_b \
         [expr {$mu_x + 0.115}] [expr {$y - 0.55}]
     via1 $mu_x $line_precharge_b
@@ -439,8 +449,9 @@ for {set slice 1} {$slice <= 2} {incr slice} {
 # MI2 shares a side of its n+ ring with the last slice's pull-up.
 
 set last_slice [expr {$first_block + 2 * $slice_pitch}]
-set tub_right  [expr {$last_slice + $tub_right_offset}]
-set mi2_x      [expr {$last_slice + $pull_up_offset + 1.58}]
+set room_right [expr {$last_slice + $tub_room}]
+set mi2_x      [expr {$last_slice + $pull_up_offset + $pull_up_length / 2.0 \
+                    + 1.505}]
 set mi1_x      [expr {$mi2_x + 2.2}]
 set y          $device_row
 device MI2 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 topc 0 botc 1} $mi2_x $y
@@ -482,14 +493,16 @@ rect metal1 [expr {$mi1_x + 0.485}] 0.3 \
 set cell_width [expr {max($first_block + 2 * $slice_pitch + $block_width \
                           + 0.6, $mi1_x + 1.4)}]
 
-set line_start     [expr {$first_block + $switch_x - 0.9}]
-set drop_vdd       [expr {$tub_right + 2.0}]
-set drop_precharge [expr {$tub_right + 3.0}]
-foreach {line x2} [list \
-        $line_precharge_b [expr {$output_x + 0.16}] \
-        $line_precharge   [expr {$mi1_x + 0.16}] \
-        $line_vdd         [expr {$mi2_x - 0.44}]] {
-    rect metal2 $line_start [expr {$line - 0.16}] $x2 [expr {$line + 0.16}]
+# precharge reaches only the inverter, so no tub sees its edge
+set line_start      [expr {$first_block + $switch_x - 0.9}]
+set drop_vdd        [expr {$room_right + 2.0}]
+set drop_precharge  [expr {$room_right + 3.0}]
+set precharge_start [expr {$drop_precharge - 0.2}]
+foreach {line x1 x2} [list \
+        $line_precharge_b $line_start       [expr {$output_x + 0.16}] \
+        $line_precharge   $precharge_start  [expr {$mi1_x + 0.16}] \
+        $line_vdd         $line_start       [expr {$mi2_x - 0.44}]] {
+    rect metal2 $x1 [expr {$line - 0.16}] $x2 [expr {$line + 0.16}]
 }
 
 foreach {name x line} [list \

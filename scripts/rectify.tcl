@@ -38,7 +38,8 @@ namespace eval rectify {
     variable guard_margin_v 0.02
     variable guard_step_v   0.005
 
-    variable gmin_list      {1e-17 3e-18 3e-17 1e-18}
+    variable gmin_list      {1e-17 3e-18 3e-17 1e-18 5e-18 2e-17 5e-17 2e-18 1e-16}
+    variable false_branch_a 1e-9
     variable resistors      {1 2}
     variable gates          {1 2 3}
 }
@@ -542,22 +543,23 @@ wrdata waves.txt @NAMES@
 
 # Leak onto gate unit of the lone cell. The other two gates and every guard
 # port share the swept guard node, so only the gate under test has an error.
-proc rectify::leak_deck {header unit levels gmin} {
+proc rectify::leak_deck {header unit levels indices gmin} {
     set ports {}
     foreach gate $::rectify::gates {
         lappend ports [expr {$gate == $unit ? "gate" : "guard"}]
     }
     set span $::rectify::error_span_v
     set sweeps {}
-    foreach level $levels {
-        append sweeps [format "alter vguard dc = %.6f\n" $level]
+    foreach index $indices {
+        append sweeps "echo level_mark $index\n"
+        append sweeps [format "alter vguard dc = %.6f\n" [lindex $levels $index]]
         append sweeps [format "dc vsense %.6f %.6f %.6g\n" -$span $span $::rectify::error_step_v]
-        append sweeps "wrdata leak_$unit.txt v(guard) i(vsense)\ndestroy all\n"
+        append sweeps "wrdata leak_${unit}_$index.txt v(guard) i(vsense)\ndestroy all\n"
     }
     return [string map [list \
         @HEADER@ $header \
         @UNIT@   $unit \
-        @LEVEL@  [lindex $levels 0] \
+        @LEVEL@  [lindex $levels [lindex $indices 0]] \
         @PORTS@  [join $ports] \
         @GMIN@   $gmin \
         @SWEEPS@ $sweeps] {* rectify: leak onto gate @UNIT@ of a lone QFG resistor
@@ -577,11 +579,39 @@ x1 a b guard guard guard pre vdd 0 @PORTS@ qfg_resistor_gates
 
 .control
 set wr_singlescale
-set appendwrite
 @SWEEPS@
 .endc
 .end
 }]
+}
+
+# True where a level's sweep holds a current that no held gate can carry.
+# The leak of a gate in hold is femtoamperes to picoamperes, so a current of
+# 1 nA or more means that ngspice followed a false operating point (seen at
+# ss_cold: 6 uA, as if the switch were on) without any warning.
+proc rectify::false_branch {path} {
+    foreach row [read_columns $path 3] {
+        if {abs([lindex $row 2]) >= $::rectify::false_branch_a} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Sections of a leak deck's log, one for each guard level, keyed by the
+# level's index
+proc rectify::level_sections {log} {
+    set sections {}
+    set index ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^level_mark (\d+)\s*$} $line -> found]} {
+            set index $found
+            dict set sections $index ""
+        } elseif {$index ne ""} {
+            dict append sections $index "$line\n"
+        }
+    }
+    return $sections
 }
 
 # Resistance of the lone cell with its gates on levels, then all 1 mV higher
@@ -697,31 +727,59 @@ proc rectify::main {mode} {
     puts $channel [gates_cell $netlist]
     close $channel
 
-    # At a gmin this far below the leak, a few sweep points can fail to
-    # converge whatever the stepping, and which ones moves with gmin. The
-    # sweep is repeated at the next gmin of a fixed list until one run has no
-    # failed point. At ss_cold, 1e-16 S moved the leak by under 3 % against
-    # 1e-18 S, and every gmin of the list is lower.
+    # At a gmin this far below the leak, the operating point at the start of
+    # a few guard levels can fail to converge whatever the stepping, and
+    # which ones moves with gmin. Each level that failed is swept again at
+    # the next gmin of a fixed list until every level has one clean sweep.
+    # At ss_cold, 1e-16 S moved the leak by under 3 % against 1e-18 S, and
+    # every gmin of the list is that or lower.
     set tables {}
     foreach unit $::rectify::gates {
-        set swept 0
+        set levels [dict get $ranges $unit]
+        set left {}
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            lappend left $index
+            file delete [file join $folder leak_${unit}_$index.txt]
+        }
+        set used {}
         foreach gmin $::rectify::gmin_list {
-            file delete [file join $folder leak_$unit.txt]
-            set deck [leak_deck $header $unit [dict get $ranges $unit] $gmin]
-            if {[catch {run_deck $folder leak_$unit $deck 1} message]} {
-                if {![string match "*did not converge*" $message]} {
-                    error $message
-                }
-                puts "rectify: leak sweep of gate $unit at gmin $gmin did not converge, next gmin"
-                continue
+            if {[llength $left] == 0} {
+                break
             }
-            set swept 1
+            set deck [leak_deck $header $unit $levels $left $gmin]
+            set log [run_deck $folder leak_$unit $deck 0]
+            set sections [level_sections $log]
+            set failed {}
+            foreach index $left {
+                set path [file join $folder leak_${unit}_$index.txt]
+                if {![dict exists $sections $index]
+                        || [catch {check_log leak_$unit [dict get $sections $index] 1}]
+                        || ![file exists $path] || [false_branch $path]} {
+                    lappend failed $index
+                    file delete [file join $folder leak_${unit}_$index.txt]
+                }
+            }
+            if {[llength $failed] < [llength $left]} {
+                lappend used $gmin
+            }
+            if {[llength $failed] > 0} {
+                puts "rectify: leak sweep of gate $unit at gmin $gmin: [llength $failed] guard levels did not converge, next gmin"
+            }
+            set left $failed
+        }
+        if {[llength $left] > 0} {
+            error "the leak sweep of gate $unit did not converge at any gmin of the list ([llength $left] guard levels)"
+        }
+        foreach gmin $used {
             puts [format "${prefix}_gmin_s = %g" $gmin]
-            break
         }
-        if {!$swept} {
-            error "the leak sweep of gate $unit did not converge at any gmin of the list"
+        set channel [open [file join $folder leak_$unit.txt] w]
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            set part [open [file join $folder leak_${unit}_$index.txt]]
+            puts -nonewline $channel [read $part]
+            close $part
         }
+        close $channel
         set table [read_leak_table [file join $folder leak_$unit.txt]]
         set expected [expr {int(round(2.0 * $::rectify::error_span_v / $::rectify::error_step_v)) + 1}]
         if {[llength [dict get $table errors]] != $expected

@@ -378,4 +378,34 @@ test mode_unknown {a mode other than the tone and mains fails} -body {
     rectify::main hum
 } -returnCodes error -match glob -result {*unknown mode hum*}
 
+test level_sections {a leak log splits into one section a guard level, and only the failed level fails the strict check} -body {
+    set log "Note: header\nlevel_mark 0\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nlevel_mark 1\nWarning: source stepping failed\nNote: Transient op started\nlevel_mark 2\n"
+    set sections [rectify::level_sections $log]
+    set failed {}
+    foreach index [dict keys $sections] {
+        if {[catch {rectify::check_log leak [dict get $sections $index] 1}]} {
+            lappend failed $index
+        }
+    }
+    list [dict keys $sections] $failed
+} -result {{0 1 2} 1}
+
+test level_sections_none {a log with no level marks has no sections} -body {
+    dict size [rectify::level_sections "Warning: source stepping failed\n"]
+} -result 0
+
+test false_branch {a sweep with a microampere on a held gate is a false operating point, a picoampere one is not} -body {
+    set path [file join [pwd] false_branch_case.txt]
+    set channel [open $path w]
+    puts $channel " 0.0 0.3 1e-15\n 0.001 0.3 6.5e-6"
+    close $channel
+    set first [rectify::false_branch $path]
+    set channel [open $path w]
+    puts $channel " 0.0 0.3 1e-15\n 0.001 0.3 -2e-12"
+    close $channel
+    set second [rectify::false_branch $path]
+    file delete $path
+    list $first $second
+} -result {1 0}
+
 cleanupTests

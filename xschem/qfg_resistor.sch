@@ -58,21 +58,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=5 
 C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
 T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l25 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 -250 0 0 {name=l26 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 420 -220 0 0 {name=l27 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 420 -250 0 0 {name=l28 sig_type=std_logic lab=vg1}
 T {precharge switch, far side, p-well and deep n-well on the
 gate's guard node vg1, so no junction sees the signal
-small for 1 mV charge injection at release} 440 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+L = 0.67 centres the release step on the extracted core:
+its channel charge offsets MX and MH's dump into vg1} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 0 {name=l29 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 680 -250 0 0 {name=l30 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 720 -220 0 0 {name=l31 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 720 -250 0 0 {name=l32 sig_type=std_logic lab=vg2}
 T {one size as MS1} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l33 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 1020 -220 0 0 {name=l35 sig_type=std_logic lab=vg3}
@@ -130,20 +131,21 @@ C {lab_pin.sym} 1000 280 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {capa.sym} -500 500 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {lab_pin.sym} -500 470 0 0 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 530 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -500 750 0 0 {name=MX1 L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 750 0 0 {name=MX1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 720 0 0 {name=lx1 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -520 750 0 0 {name=lx2 sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} -480 780 0 0 {name=lx3 sig_type=std_logic lab=g1}
 C {lab_pin.sym} -480 750 0 0 {name=lx4 sig_type=std_logic lab=vg1}
 T {release dummy, drain and source on the gate, in the tub
-half the switch channel: takes back its charge at release} -460 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 750 0 0 {name=MX2 L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+takes back the switch's charge at release; the kit's
+minimum size, so that the length of MS sets the balance} -460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 750 0 0 {name=MX2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 720 0 0 {name=lx5 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -220 750 0 0 {name=lx6 sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} -180 780 0 0 {name=lx7 sig_type=std_logic lab=g2}
 C {lab_pin.sym} -180 750 0 0 {name=lx8 sig_type=std_logic lab=vg2}
 T {one size as MX1} -160 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MX3 L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 750 0 0 {name=MX3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 720 0 0 {name=lx9 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 80 750 0 0 {name=lx10 sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} 120 780 0 0 {name=lx11 sig_type=std_logic lab=g3}
@@ -185,20 +187,21 @@ C {lab_pin.sym} 80 1000 0 0 {name=lMH3g sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} 120 1030 0 0 {name=lMH3s sig_type=std_logic lab=vg3}
 C {lab_pin.sym} 120 1000 0 0 {name=lMH3b sig_type=std_logic lab=vg3}
 T {one size as MH1} 140 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MU1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MU1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1030 0 0 {name=lMU1d sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 380 1000 0 0 {name=lMU1g sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} 420 970 0 0 {name=lMU1s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1000 0 0 {name=lMU1b sig_type=std_logic lab=vdd}
-T {pull-up of the switch's gate to vdd
-while precharge is high} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MU2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pull-up of the switch's gate to vdd while precharge is high
+L = 0.5: at 0.15 its off current (13 nA at ff_hot) runs
+through MH into the guard tap in hold and lifts vg 2 to 5 mV} 440 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MU2 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1030 0 0 {name=lMU2d sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 680 1000 0 0 {name=lMU2g sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} 720 970 0 0 {name=lMU2s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 1000 0 0 {name=lMU2b sig_type=std_logic lab=vdd}
 T {one size as MU1} 740 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MU3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MU3 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1030 0 0 {name=lMU3d sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 980 1000 0 0 {name=lMU3g sig_type=std_logic lab=precharge_b}
 C {lab_pin.sym} 1020 970 0 0 {name=lMU3s sig_type=std_logic lab=vdd}
