@@ -232,7 +232,7 @@ follow.
 Each gate's switch and junctions return to its own guard node, so under a
 sustained 100 mV tone the gates settle within about 1 mV of where precharge
 left them. f0 then moves by +0.34 % (tt), +1.09 % (ss_cold) and -0.38 %
-(ff_hot) for a tone at f0 = 1 kHz, and by @MAINS_TT@ (tt), +0.38 % (ss_cold)
+(ff_hot) for a tone at f0 = 1 kHz, and by -0.27 % (tt), +0.38 % (ss_cold)
 and -0.77 % (ff_hot) at f0 = 10 Hz under a 50 Hz tone (rectify benches). A
 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
 guards' tracking error and the release step: f0 moves by -0.76 % and
@@ -587,7 +587,7 @@ The mismatch figures are 30 fixed-seed samples at tt.
      - -1 to 1
      - -0.83 to 0.85
      - guard_mismatch bench, gate 1's guards; gates 2 and 3 carry more of
-       the integrators' offsets (sigma 0.60 and 0.96 mV, schematic) and are
+       the integrators' offsets (sigma 0.49 and 0.75 mV, extracted core) and are
        printed, not judged
 
 14 Open items

@@ -653,3 +653,17 @@ is 0.6, 1.0, 12 and 13 mV. The bench drives precharge with 1 ns edges, as
 every bench does, and the datasheet gives a fall time of 10 ns or less as
 an operating rule.
 
+
+1.38 Leak sweep of rectify_mains, level by level
+------------------------------------------------
+
+The leak sweep of 1.34 failed because one start of a guard level's sweep
+failed at every gmin of the list. Each guard level is now its own sweep,
+marked in the log, and only the levels that failed are swept again at the
+next gmin. The list holds nine values from 1e-18 to 1e-16 S. At ss_cold
+one level's sweep converged without a warning onto a false state with
+6.5 uA into the gate, as if the switch were on, which left the mean leak of
+one sign across the table. A level whose sweep holds 1 nA or more is now
+treated as failed too. rectify_mains then gave -0.27 % (tt), +0.38 %
+(ss_cold) and -0.77 % (ff_hot), and rectify +0.34, +1.09 and -0.38 %
+(extracted core).

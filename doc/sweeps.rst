@@ -16,6 +16,12 @@ crossing in its first interval and LP read -52 dB (design failures record,
 1.20). The search was mended, the run was repeated and no row's limit was
 then missed, so no crossing was added as a row.
 
+Both runs predate the signal-referred gate bias, which replaced the
+tuning generator by the two gate_bias cells and moved each switch onto its
+gate's guard node. The crossings have not been run again on that design,
+so gate_bias has not yet been checked at them. The figures below name vqfg
+where the gates then returned.
+
 The corners of the run are listed below.
 
 .. list-table:: Crossing corners

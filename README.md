@@ -76,7 +76,7 @@ They come from the same run.
 | guard nodes, resistor 1 against 2, mean and 3 sigma (mV) | -1 to 1 | -0.83 to 0.85 | | | met |
 | each gate less its guard, 100 mV at f0 / 10, f0, 20 f0 (mV) | at most 7 | 1.43 | 1.11 | 1.85 | met |
 | f0 once the gates settle under a 100 mV tone at 1 kHz (%) | -5 to 5 | +0.34 | +1.09 | -0.38 | met |
-| f0 once the gates settle under a 100 mV tone at 50 Hz, f0 = 10 Hz (%) | -5 to 5 | @MAINS_TT@ | +0.38 | -0.77 | @MAINS_STATUS@ |
+| f0 once the gates settle under a 100 mV tone at 50 Hz, f0 = 10 Hz (%) | -5 to 5 | -0.27 | +0.38 | -0.77 | met |
 | Q of the real-number model at 1 kHz | 0.9 to 1.1 | 1.008 to 1.009 over the corners | | | met |
 
 The least phase margin covers the summer, both integrators, the
