@@ -231,7 +231,7 @@ follow.
 
 Each gate's switch and junctions return to its own guard node, so under a
 sustained 100 mV tone the gates settle within about 1 mV of where precharge
-left them. f0 then moves by +0.34 % (tt), +1.09 % (ss_cold) and -0.38 %
+left them. f0 then moves by +0.34 % (tt), +1.13 % (ss_cold) and -0.38 %
 (ff_hot) for a tone at f0 = 1 kHz, and by -0.27 % (tt), +0.38 % (ss_cold)
 and -0.77 % (ff_hot) at f0 = 10 Hz under a 50 Hz tone (rectify benches). A
 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the

@@ -665,5 +665,5 @@ one level's sweep converged without a warning onto a false state with
 6.5 uA into the gate, as if the switch were on, which left the mean leak of
 one sign across the table. A level whose sweep holds 1 nA or more is now
 treated as failed too. rectify_mains then gave -0.27 % (tt), +0.38 %
-(ss_cold) and -0.77 % (ff_hot), and rectify +0.34, +1.09 and -0.38 %
+(ss_cold) and -0.77 % (ff_hot), and rectify +0.34, +1.13 and -0.38 %
 (extracted core).

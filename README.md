@@ -75,7 +75,7 @@ They come from the same run.
 | LP, BP, HP gain at 100 Hz after a retune and a pulse (dB) | -1 to 1 | -0.38 to 0.18 over the corners | | | met |
 | guard nodes, resistor 1 against 2, mean and 3 sigma (mV) | -1 to 1 | -0.83 to 0.85 | | | met |
 | each gate less its guard, 100 mV at f0 / 10, f0, 20 f0 (mV) | at most 7 | 1.43 | 1.11 | 1.85 | met |
-| f0 once the gates settle under a 100 mV tone at 1 kHz (%) | -5 to 5 | +0.34 | +1.09 | -0.38 | met |
+| f0 once the gates settle under a 100 mV tone at 1 kHz (%) | -5 to 5 | +0.34 | +1.13 | -0.38 | met |
 | f0 once the gates settle under a 100 mV tone at 50 Hz, f0 = 10 Hz (%) | -5 to 5 | -0.27 | +0.38 | -0.77 | met |
 | Q of the real-number model at 1 kHz | 0.9 to 1.1 | 1.008 to 1.009 over the corners | | | met |
 
@@ -155,7 +155,9 @@ under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is sign
 off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `.ci/run` builds the netlists and the layout from source, runs both
 commands' checks and prints the pending list; on this machine's 8 cores it
-took 333 s (5.6 minutes) from an empty HOME, within the aim of 30 minutes.
+took 1366 s (22.8 minutes) from an empty HOME on a clean clone, within the aim of 30 minutes.
+In that run signoff/khn.toml and signoff/khn_core.toml both ended in
+SIGNOFF PASS, with the stretch row psrr_100k printed as missed.
 
 The datasheet's plots are made outside CI, from runs whose tables stay in
 build: `make plots-sim` (responses, noise and the tuning curve of the
