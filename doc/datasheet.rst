@@ -47,6 +47,12 @@ Magic extraction (capacitance only), and the summing resistors, the two
 gate_bias cells, cm_buffer and bias_mirror are schematics with estimated
 wire loads. "Extracted core" below means this mix.
 
+Sections 4, 5, 12, 13 and 14 come from the sign-off run of the design with
+guard nodes. The tuning table and plots of section 6, the responses,
+distortion, noise and supply-rejection figures of sections 7 to 10, and the
+model table of section 11 come from runs of the earlier design, whose gates
+returned to vqfg through tune_generator, and have not been made again yet.
+
 2 Pins
 ======
 
