@@ -3,6 +3,14 @@
 * f0 is where |hp| = |lp|. At vtune = 0 the QFG current is leakage alone, and
 * ngspice's gmin (1e-12 S across every junction) bounds R from above, so the
 * lower figure is an upper bound on the silicon's.
+*
+* The runs use KLU. At vtune = 0 the gates' DC rests on gmin alone, and with
+* the Sparse solver the operating point failed every stepping method at ss
+* transistors with low passives (and at ss_cold with precharge held high).
+* The transient fallback then found a false state, hp at 18 mV, with no
+* crossing in the sweep. KLU converged at every corner, to the f0 that the
+* Sparse solver gives where it converges, within 0.1 %. This bench runs no
+* .noise, which KLU breaks.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
@@ -16,6 +24,7 @@ vpre      pre_src   0 0
 .include fixture.spice
 
 .control
+option klu
 let f0_min_hz = 0
 let f0_max_hz = 0
 
