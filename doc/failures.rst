@@ -667,3 +667,19 @@ one sign across the table. A level whose sweep holds 1 nA or more is now
 treated as failed too. rectify_mains then gave -0.27 % (tt), +0.38 %
 (ss_cold) and -0.77 % (ff_hot), and rectify +0.34, +1.13 and -0.38 %
 (extracted core).
+
+1.39 Operating point at vtune = 0 in the crossings
+--------------------------------------------------
+
+The crossings on the guarded design (``make crossings``, extracted core)
+found no f0 at vtune = 0 at ss_cold_low_passives. The tune bench holds
+precharge low, so each gate's DC rests on gmin alone there, and the Sparse
+solver's operating point failed dynamic gmin, true gmin and source
+stepping. The transient fallback settled on a false state with hp at 18 mV
+and gate 1 at -0.15 V, which has no crossing in the sweep. Holding
+precharge high in that run mended this corner but failed ss_cold the same
+way. The tune bench now runs on KLU, which converged at the three sign-off
+corners and the three crossings. Its f0 at vtune = 0 is then 0.136, 0.069
+and 0.753 Hz (tt, ss_cold, ff_hot) and 0.815, 0.087 and 0.595 Hz
+(ff_hot_low, ss_cold_low_passives, ff_hot_high_passives), within 0.1 % of
+the Sparse solver where that one converges.
