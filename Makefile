@@ -2,7 +2,7 @@
 # Makefile   Netlists, simulations and checks of the KHN filter
 # ==============================================================================
 
-CELLS    := miller_ota qfg_resistor gate_bias cm_buffer bias_mirror
+CELLS    := miller_ota qfg_resistor precharge_driver gate_bias cm_buffer bias_mirror
 BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge cm_zout q_mismatch guard_mismatch tracking rectify rectify_mains overload retune model
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -218,10 +218,10 @@ proc cint_array {x0 y0} {
 set ota_width    105.0
 set ota_height   25.0
 set qfg_width    72.54
-set qfg_height   47.455
+set qfg_height   48.065
 set qfg_gap      4.0
 set ota_gap      6.0
-set channel_qfg  8.7
+set channel_qfg  9.6
 set ring_width   1.0
 set margin       1.0
 
@@ -341,19 +341,18 @@ pin vdd m3 [expr {$vdd_x - 0.5}] [expr {$vdd_bottom + 5.0}] [expr {$vdd_x + 0.5}
 # QFG resistors
 # ------------------------------------------------------------------------------
 # Pins from the cell's own origin: a (met2) and b (met3) at mid height,
-# vg1 to vg3 under their tubs and vdd and precharge (met3) on the bottom
-# edge, vss (met1) along it. From the OTA up, the channel holds the vdd
-# landings, the guard tracks, bp, precharge and, above them, x1.
+# vg1 to vg3 under their tubs and vdd and the four controls (met3) on the
+# bottom edge, vss (met1) along it. From the OTA up, the channel holds the
+# vdd landings, the guard tracks, bp, the controls and, over them, x1.
 
-set pin_y [expr {$qfg_y + 23.84}]
+set pin_y [expr {$qfg_y + 24.45}]
 set ota_top [expr {$ota1_y + $ota_height}]
 set track_vdd [expr {$ota_top + 1.0}]
 set guard_bottom [expr {$ota_top + 1.55}]
-set plane_top [expr {$qfg_y - 1.9}]
-set track_bp [expr {$qfg_y - 1.35}]
-set track_precharge [expr {$qfg_y - 0.55}]
-set stack_x1 [expr {$qfg_y - 0.5}]
-set track_x1 [expr {$qfg_y - 2.1}]
+set plane_top [expr {$ota_top + 6.8}]
+set track_bp [expr {$ota_top + 7.35}]
+set stack_x1 [expr {$ota_top + 8.2}]
+set track_x1 [expr {$ota_top + 6.6}]
 set gap_x1 [expr {$qfg1_x + $qfg_width + 1.0}]
 set gap_bp [expr {$qfg2_x - 1.0}]
 
@@ -391,16 +390,31 @@ rect m3 [expr {$column_right - 0.3}] [expr {$pin_y - 0.5}] [expr {$column_right 
 stack [expr {$column_right + 2.0}] $pin_y 3 4
 rect m4 [expr {$column_right + 1.6}] [expr {$pin_y - 0.4}] [expr {$cint(x2_bus) + 1.0}] [expr {$pin_y + 0.4}]
 
-# precharge and vdd of both resistors. vdd crosses the guard tracks on
-# met3 and steps down to the OTA's rail 1.0 um above it, where met3 still
-# clears the Cc plates (capm.11).
-rect m1 1.5 [expr {$track_precharge - 0.15}] [expr {$qfg2_x + 64.6}] [expr {$track_precharge + 0.15}]
-pin precharge m1 2.0 [expr {$track_precharge - 0.15}] 3.0 [expr {$track_precharge + 0.15}]
+# Controls and vdd of both resistors. Each control runs on its own met1
+# track above bp and rises on met3 into both cells' pins. vdd crosses the guard
+# tracks on met3 and steps down to the OTA's rail 1.0 um above it, where
+# met3 still clears the Cc plates (capm.11).
+proc control_via {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+set controls {hold 0.35 63.84 dummy 0.8 64.64 close_b 1.25 65.44 open_pulse 1.7 66.24}
+foreach {name depth offset} $controls {
+    set track [expr {$qfg_y - $depth}]
+    rect m1 1.5 [expr {$track - 0.15}] [expr {$qfg2_x + $offset + 0.3}] [expr {$track + 0.15}]
+    pin $name m1 2.0 [expr {$track - 0.15}] 3.0 [expr {$track + 0.15}]
+    foreach x [list $qfg1_x $qfg2_x] {
+        set drop [expr {$x + $offset}]
+        control_via $drop $track
+        rect m3 [expr {$drop - 0.2}] $track [expr {$drop + 0.2}] [expr {$qfg_y + 0.3}]
+    }
+}
 foreach x [list $qfg1_x $qfg2_x] {
     set pin_vdd [expr {$x + 63.04}]
-    set pin_precharge [expr {$x + 64.04}]
-    rect m3 [expr {$pin_precharge - 0.2}] $track_precharge [expr {$pin_precharge + 0.2}] [expr {$qfg_y + 0.3}]
-    stack $pin_precharge $track_precharge 1 3
     rect m3 [expr {$pin_vdd - 0.2}] $track_vdd [expr {$pin_vdd + 0.2}] [expr {$qfg_y + 0.3}]
     stack $pin_vdd $track_vdd 1 3
     rect m1 [expr {$pin_vdd - 0.3}] [expr {$ota_top - 0.5}] [expr {$pin_vdd + 0.3}] $track_vdd

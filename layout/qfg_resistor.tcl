@@ -2,12 +2,13 @@
 # qfg_resistor.tcl   Layout of the three-unit QFG resistor
 # ==============================================================================
 
-# MS, MX and MU lengths (MX 0.15 to 0.3 um) and MD width, as in the
+# MS, MX, MU and MK lengths (MX 0.15 to 0.3 um) and MD width, as in the
 # schematic
-set switch_length  0.67
-set release_length 0.15
-set pull_up_length 0.5
-set dummy_width    3.5
+set switch_length    0.67
+set release_length   0.15
+set pull_up_length   0.5
+set pull_down_length 0.5
+set dummy_width      3.5
 
 # ==============================================================================
 # Floorplan (um)
@@ -25,7 +26,7 @@ set block_width    22.98
 set block_height   31.8
 set slice_pitch    24.18
 set first_block    0.6
-set device_row     5.2
+set device_row     5.81
 set block_bottom   [expr {$device_row + 2.74}]
 set block_top      [expr {$block_bottom + $block_height}]
 set pfet_x         13.5
@@ -36,13 +37,15 @@ set switch_x       2.6
 set a_units {{0 1} {0 3} {2 1} {2 3}}
 
 # tub rows and lines below the switch row, with vdd between the switch's
-# gate line and precharge_b
-set hold_row         [expr {$device_row - 1.7}]
-set line_switch      [expr {$hold_row + 0.155}]
-set line_vdd         [expr {$device_row - 2.3}]
-set line_precharge_b [expr {$device_row - 2.9}]
-set line_precharge   [expr {$device_row - 3.5}]
-set guard_via        [expr {$device_row - 4.1}]
+# gate line and the four controls from precharge_driver
+set hold_row     [expr {$device_row - 1.7}]
+set line_switch  [expr {$hold_row + 0.155}]
+set line_vdd     [expr {$device_row - 2.3}]
+set line_hold    [expr {$device_row - 2.78}]
+set line_dummy   [expr {$device_row - 3.26}]
+set line_close   [expr {$device_row - 3.74}]
+set line_open    [expr {$device_row - 4.22}]
+set guard_via    [expr {$device_row - 4.71}]
 
 # tub of one slice from the slice's left edge, and the pull-up beside it,
 # which keeps the 4.5 um spacing of an unrelated n-well to a deep n-well.
@@ -84,6 +87,13 @@ proc via1 {x y} {
 
 proc via2 {x y} {
     centred metal2 $x $y 0.185 0.185
+    centred metal3 $x $y 0.2   0.2
+    centred via2   $x $y 0.14  0.14
+}
+
+# via2 on a 0.32 um line between neighbours 0.16 um away
+proc line_via2 {x y} {
+    centred metal2 $x $y 0.225 0.18
     centred metal3 $x $y 0.2   0.2
     centred via2   $x $y 0.14  0.14
 }
@@ -293,12 +303,13 @@ proc unit {slice x0} {
 # tongue of the tub ring, drain strip on top, so the gate node stays on one
 # short m1 bar above the row. MH has no ring of its own and sits under MS,
 # its drain on MS's gate drop and its source on the ring's drop to vg. MU
-# stands in the gap to the next tub, the last one beside the inverter.
+# and the release pull-down MK stand in the gap to the next tub.
 
 proc switches {slice x0} {
     global device_row switch_x block_bottom switch_length release_length \
-        dummy_width hold_row line_switch line_precharge_b line_precharge \
-        line_vdd guard_via pull_up_offset pull_up_length
+        dummy_width hold_row line_switch line_hold line_dummy line_close \
+        line_open line_vdd guard_via pull_up_offset pull_up_length \
+        pull_down_length
 
     set y            $device_row
     set half_width   [expr {$dummy_width / 2.0}]
@@ -310,6 +321,8 @@ proc switches {slice x0} {
     set mu_x         [expr {$x0 + $pull_up_offset}]
     set mu_half      [expr {$pull_up_length / 2.0}]
     set strip_offset [expr {$release_length / 2.0 + 0.145}]
+    set mk_x         [expr {$mu_x + $mu_half + 3.705}]
+    set mk_half      [expr {$pull_down_length / 2.0}]
 
     device MS$slice sky130_fd_pr__nfet_01v8 \
         [list w 0.42 l $switch_length topc 0 botc 1] $ms_x $y
@@ -321,6 +334,8 @@ proc switches {slice x0} {
         {w 0.42 l 0.15 topc 0 botc 1 guard 0} $mh_x $hold_row
     device MU$slice sky130_fd_pr__pfet_01v8 \
         [list w 0.84 l $pull_up_length topc 0 botc 1] $mu_x $y
+    device MK$slice sky130_fd_pr__nfet_01v8 \
+        [list w 0.42 l $pull_down_length topc 0 botc 1] $mk_x $y
 
     # gate node bar
     foreach strip [list [expr {$ms_x + $ms_half + 0.145}] \
@@ -353,7 +368,7 @@ proc switches {slice x0} {
     # gates down to the lines
     set md_gate_x [expr {$md_x + $half_width + 0.14}]
     foreach {x top line} [list \
-            $mx_x [expr {$y - 0.3}] $line_precharge_b \
+            $mx_x [expr {$y - 0.3}] $line_dummy \
             $md_gate_x [expr {$y - 0.3}] $line_vdd] {
         rect metal1 [expr {$x - 0.115}] $line [expr {$x + 0.115}] $top
         via1 $x $line
@@ -368,14 +383,14 @@ proc switches {slice x0} {
     via2 $guard_x $guard_via
 
     # hold pull-down: drain on MS's gate, source on the guard drop, gate
-    # down to precharge_b
+    # down to hold
     rect metal1 [expr {$ms_x - 0.115}] [expr {$hold_row + 0.365}] \
         [expr {$ms_x + 0.115}] [expr {$y - 0.3}]
     rect metal1 [expr {$guard_x - 0.115}] [expr {$hold_row - 0.055}] \
         [expr {$mh_x - 0.105}] [expr {$hold_row + 0.365}]
-    rect metal1 [expr {$mh_x - 0.145}] $line_precharge_b \
+    rect metal1 [expr {$mh_x - 0.145}] $line_hold \
         [expr {$mh_x + 0.145}] [expr {$hold_row - 0.215}]
-    via1 $mh_x $line_precharge_b
+    via1 $mh_x $line_hold
 
     # switch gate net to the pull-up's drain
     via1 $ms_x $line_switch
@@ -385,7 +400,7 @@ proc switches {slice x0} {
     rect metal2 [expr {$mu_x + $mu_half - 0.015}] [expr {$line_switch - 0.16}] \
         [expr {$mu_x + $mu_half + 0.305}] [expr {$y + 0.16}]
 
-    # pull-up source to its ring, ring to vdd, gate to precharge_b
+    # pull-up source to its ring, ring to vdd, gate to close_b
     set ring_x [expr {$mu_x - $mu_half - 0.525}]
     rect locali [expr {$mu_x - $mu_half - 0.725}] [expr {$y + 0.05}] \
         [expr {$mu_x - $mu_half - 0.125}] [expr {$y + 0.25}]
@@ -393,9 +408,29 @@ proc switches {slice x0} {
     rect metal1 [expr {$ring_x - 0.115}] $line_vdd [expr {$ring_x + 0.115}] \
         [expr {$y - 1.075}]
     via1 $ring_x $line_vdd
-    rect metal1 [expr {$mu_x - 0.115}] $line_precharge_b \
+    rect metal1 [expr {$mu_x - 0.115}] $line_close \
         [expr {$mu_x + 0.115}] [expr {$y - 0.55}]
-    via1 $mu_x $line_precharge_b
+    via1 $mu_x $line_close
+
+    # release pull-down: drain on the switch gate net, source to its ring,
+    # ring to vss, gate to open_pulse
+    set mk_drain [expr {$mk_x - $mk_half - 0.145}]
+    rect metal1 [expr {$mk_drain - 0.115}] $y [expr {$mk_drain + 0.115}] \
+        [expr {$y + 0.7}]
+    via1 $mk_drain [expr {$y + 0.54}]
+    rect metal2 [expr {$mu_x + $mu_half - 0.015}] [expr {$y - 0.16}] \
+        [expr {$mu_x + $mu_half + 0.305}] [expr {$y + 0.7}]
+    rect metal2 [expr {$mu_x + $mu_half - 0.015}] [expr {$y + 0.38}] \
+        [expr {$mk_drain + 0.16}] [expr {$y + 0.7}]
+    rect locali [expr {$mk_x + $mk_half + 0.15}] [expr {$y + 0.05}] \
+        [expr {$mk_x + $mk_half + 0.65}] [expr {$y + 0.25}]
+    set ring_x [expr {$mk_x + $mk_half + 0.45}]
+    mcon $ring_x [expr {$y - 0.84}]
+    rect metal1 [expr {$ring_x - 0.115}] 0.3 [expr {$ring_x + 0.115}] \
+        [expr {$y - 0.84}]
+    rect metal1 [expr {$mk_x - 0.115}] $line_open \
+        [expr {$mk_x + 0.115}] [expr {$y - 0.3}]
+    via1 $mk_x $line_open
 }
 
 # ==============================================================================
@@ -444,71 +479,37 @@ for {set slice 1} {$slice <= 2} {incr slice} {
 }
 
 # ==============================================================================
-# Inverter for precharge_b
-# ==============================================================================
-# MI2 shares a side of its n+ ring with the last slice's pull-up.
-
-set last_slice [expr {$first_block + 2 * $slice_pitch}]
-set room_right [expr {$last_slice + $tub_room}]
-set mi2_x      [expr {$last_slice + $pull_up_offset + $pull_up_length / 2.0 \
-                    + 1.505}]
-set mi1_x      [expr {$mi2_x + 2.2}]
-set y          $device_row
-device MI2 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 topc 0 botc 1} $mi2_x $y
-device MI1 sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 topc 0 botc 1} $mi1_x $y
-
-# output bar and its drop
-rect metal1 [expr {$mi1_x - 0.335}] [expr {$y + 0.3}] \
-    [expr {$mi1_x - 0.105}] [expr {$y + 0.7}]
-rect metal1 [expr {$mi2_x + 0.105}] [expr {$y + 0.38}] \
-    [expr {$mi1_x - 0.105}] [expr {$y + 0.7}]
-set output_x [expr {($mi2_x + $mi1_x) / 2.0}]
-rect metal1 [expr {$output_x - 0.115}] $line_precharge_b \
-    [expr {$output_x + 0.115}] [expr {$y + 0.4}]
-via1 $output_x $line_precharge_b
-
-# sources to their rings
-rect locali [expr {$mi2_x - 0.8}] [expr {$y + 0.05}] \
-    [expr {$mi2_x - 0.2}] [expr {$y + 0.25}]
-rect locali [expr {$mi1_x + 0.2}] [expr {$y + 0.05}] \
-    [expr {$mi1_x + 0.8}] [expr {$y + 0.25}]
-
-# gates to precharge, rings to vdd and vss
-foreach {x top} [list $mi2_x [expr {$y - 0.55}] $mi1_x [expr {$y - 0.3}]] {
-    rect metal1 [expr {$x - 0.115}] $line_precharge [expr {$x + 0.115}] $top
-    via1 $x $line_precharge
-}
-mcon [expr {$mi2_x - 0.6}] [expr {$y - 1.075}]
-rect metal1 [expr {$mi2_x - 0.715}] $line_vdd [expr {$mi2_x - 0.485}] \
-    [expr {$y - 1.075}]
-via1 [expr {$mi2_x - 0.6}] $line_vdd
-mcon [expr {$mi1_x + 0.6}] [expr {$y - 0.84}]
-rect metal1 [expr {$mi1_x + 0.485}] 0.3 \
-    [expr {$mi1_x + 0.715}] [expr {$y - 0.84}]
-
-# ==============================================================================
 # Lines and ports
 # ==============================================================================
 
+set last_slice [expr {$first_block + 2 * $slice_pitch}]
+set room_right [expr {$last_slice + $tub_room}]
+set last_mu    [expr {$last_slice + $pull_up_offset}]
+set last_mk    [expr {$last_mu + $pull_up_length / 2.0 + 3.705}]
 set cell_width [expr {max($first_block + 2 * $slice_pitch + $block_width \
-                          + 0.6, $mi1_x + 1.4)}]
+                          + 0.6, $last_mk + $pull_down_length / 2.0 + 1.35)}]
 
-# precharge reaches only the inverter, so no tub sees its edge
-set line_start      [expr {$first_block + $switch_x - 0.9}]
-set drop_vdd        [expr {$room_right + 2.0}]
-set drop_precharge  [expr {$room_right + 3.0}]
-set precharge_start [expr {$drop_precharge - 0.2}]
-foreach {line x1 x2} [list \
-        $line_precharge_b $line_start       [expr {$output_x + 0.16}] \
-        $line_precharge   $precharge_start  [expr {$mi1_x + 0.16}] \
-        $line_vdd         $line_start       [expr {$mi2_x - 0.44}]] {
-    rect metal2 $x1 [expr {$line - 0.16}] $x2 [expr {$line + 0.16}]
+# vdd and the controls drop to the bottom edge between the last tub and
+# the last pull-up
+set line_start [expr {$first_block + $switch_x - 0.9}]
+set drop_vdd   [expr {$room_right + 2.0}]
+set line_end   [expr {$last_mu - $pull_up_length / 2.0 - 0.525 + 0.16}]
+foreach {line x2} [list \
+        $line_vdd   $line_end \
+        $line_hold  [expr {$drop_vdd + 0.96}] \
+        $line_dummy [expr {$drop_vdd + 1.76}] \
+        $line_close [expr {$last_mu + 0.16}] \
+        $line_open  [expr {$last_mk + 0.16}]] {
+    rect metal2 $line_start [expr {$line - 0.16}] $x2 [expr {$line + 0.16}]
 }
 
 foreach {name x line} [list \
-        vdd       $drop_vdd       $line_vdd \
-        precharge $drop_precharge $line_precharge] {
-    via2 $x $line
+        vdd        $drop_vdd                 $line_vdd \
+        hold       [expr {$drop_vdd + 0.8}]  $line_hold \
+        dummy      [expr {$drop_vdd + 1.6}]  $line_dummy \
+        close_b    [expr {$drop_vdd + 2.4}]  $line_close \
+        open_pulse [expr {$drop_vdd + 3.2}]  $line_open] {
+    line_via2 $x $line
     pin $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $line
 }
 

@@ -22,6 +22,13 @@ xgb1  vdd vss hp vtune vcm ib_gb1 r1vg1 r1vg2 r1vg3 gate_bias
 xgb2  vdd vss bp vtune vcm ib_gb2 r2vg1 r2vg2 r2vg3 gate_bias
 
 * ------------------------------------------------------------------------------
+* Precharge input stage
+* ------------------------------------------------------------------------------
+* One Schmitt trigger and sequencer for both resistors, so every switch sees
+* edges of a few ns whatever the pin's edge.
+xpre  vdd vss precharge close_b open_pulse dummy hold precharge_driver
+
+* ------------------------------------------------------------------------------
 * Summing amplifier
 * ------------------------------------------------------------------------------
 xsum  vdd vss sp sn hp ib_sum miller_ota
@@ -51,7 +58,7 @@ xrcm3 rcm2 sp   vss sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
-xcore vdd vss hp bp lp vcm precharge ib_int1 ib_int2
+xcore vdd vss hp bp lp vcm close_b open_pulse dummy hold ib_int1 ib_int2
 + r1vg1 r1vg2 r1vg3 r2vg1 r2vg2 r2vg3 khn_core
 
 * ------------------------------------------------------------------------------
