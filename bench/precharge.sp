@@ -21,6 +21,7 @@ vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 300u {vdd} 300.001u 0)
 .include fixture.spice
 
 .control
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
 alter vtune_src dc = 0
 set step_name = release_move_low_mv
 .endc

@@ -4,7 +4,7 @@
 
 # MS, MX, MU and MK lengths (MX 0.15 to 0.3 um) and MD width, as in the
 # schematic
-set switch_length    0.67
+set switch_length    0.5
 set release_length   0.15
 set pull_up_length   0.5
 set pull_down_length 0.5

@@ -61,22 +61,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=CB3 model=cap_mim_m3_1 W=5 
 C {lab_pin.sym} 100 -280 0 0 {name=l23 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 100 -220 0 0 {name=l24 sig_type=std_logic lab=b}
 T {one size as CB1} 140 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=MS1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l25 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 380 -250 0 0 {name=l26 sig_type=std_logic lab=sw1}
 C {lab_pin.sym} 420 -220 0 0 {name=l27 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 420 -250 0 0 {name=l28 sig_type=std_logic lab=vg1}
 T {precharge switch, far side, p-well and deep n-well on the
 gate's guard node vg1, so no junction sees the signal
-L = 0.67 centres the release step on the extracted core:
-its channel charge offsets MX and MH's dump into vg1} 440 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+L = 0.5 centres the release step on the extracted core:
+the hold path engages after the switch is off, so its
+channel charge is set against MX's alone} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=MS2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -280 0 0 {name=l29 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 680 -250 0 0 {name=l30 sig_type=std_logic lab=sw2}
 C {lab_pin.sym} 720 -220 0 0 {name=l31 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 720 -250 0 0 {name=l32 sig_type=std_logic lab=vg2}
 T {one size as MS1} 740 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=0.67 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MS3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l33 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 980 -250 0 0 {name=l34 sig_type=std_logic lab=sw3}
 C {lab_pin.sym} 1020 -220 0 0 {name=l35 sig_type=std_logic lab=vg3}
