@@ -63,7 +63,8 @@ xrcm3 rcm2 sp   0 sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * ------------------------------------------------------------------------------
 * Core and output loads
 * ------------------------------------------------------------------------------
-xcore vdd 0 hp bp lp vcm precharge ib_int1 ib_int2
+xpre  vdd 0 precharge close_b open_pulse dummy hold precharge_driver
+xcore vdd 0 hp bp lp vcm close_b open_pulse dummy hold ib_int1 ib_int2
 + r1vg1 r1vg2 r1vg3 r2vg1 r2vg2 r2vg3 khn_core
 clp lp 0 1p
 cbp bp 0 1p

@@ -14,11 +14,11 @@ xdrv vdd 0 precharge close_b open_pulse dummy hold precharge_driver
 * ------------------------------------------------------------------------------
 * Loads of the control lines of both resistors
 * ------------------------------------------------------------------------------
-* Each is the line's capacitance in the extracted core, gates included.
-cclose close_b    0 60f
-copen  open_pulse 0 45f
-cdummy dummy      0 45f
-chold  hold       0 45f
+* Each is the line's capacitance in the extracted core with its six gates.
+cclose close_b    0 100f
+copen  open_pulse 0 75f
+cdummy dummy      0 75f
+chold  hold       0 75f
 
 .control
 option reltol=1e-6 abstol=1e-15 chgtol=1e-18

@@ -31,7 +31,8 @@ vsine      a1    a0    sin(0 {amplitude} 1k 200u)
 rdrive     a1    a     1k
 vground    b     0     {vref}
 
-x1 a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
+xpre vdd 0 pre close_b open_pulse dummy hold precharge_driver
+x1 a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd 0 qfg_resistor
 
 * The resistor current is a few nA, so abstol is lowered. Gear integration is
 * used because trapezoidal ringing in the source currents swamps the harmonics.

@@ -44,7 +44,9 @@ vb_lone   b_lone    0   {vref}
 ib_lone   vdd       ib_lone 0.5u
 vpre_lone pre_lone  0   pwl(0 {vdd} 100u {vdd} 100.001u 0)
 xgb_lone  vdd 0 a_lone tune_lone cm_lone ib_lone guard1 guard2 guard3 gate_bias
-xr_lone   a_lone b_lone guard1 guard2 guard3 pre_lone vdd 0 qfg_resistor
+xpre_lone vdd 0 pre_lone close_lone open_lone dummy_lone hold_lone precharge_driver
+xr_lone   a_lone b_lone guard1 guard2 guard3 close_lone open_lone dummy_lone hold_lone
++ vdd 0 qfg_resistor
 .save v(a_lone) v(xr_lone.g1) v(xr_lone.g2) v(xr_lone.g3) v(guard1) v(guard2) v(guard3)
 
 .control

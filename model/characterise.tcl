@@ -228,7 +228,8 @@ vbm   bh b 0
 ea    ah 0 vcm 0 1
 vtest a ah dc 0 ac 0 pwl(0 0 1 0)
 xgb   vdd 0 a vtune vcm ib_gb1 vg1 vg2 vg3 gate_bias
-xr    a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
+xpre  vdd 0 pre close_b open_pulse dummy hold precharge_driver
+xr    a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd 0 qfg_resistor
 
 * The second resistor's gate bias puts its own replica on vcm, as in the
 * filter. Its input is a copy of vcm, so that its replica's current stays

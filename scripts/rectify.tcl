@@ -95,7 +95,7 @@ proc rectify::subckt {path name} {
 # The netlist's qfg_resistor with its three gates on ports of their own
 proc rectify::gates_cell {path} {
     lassign [subckt $path qfg_resistor] ports body
-    set expected {a b vg1 vg2 vg3 precharge vdd vss}
+    set expected {a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd vss}
     if {$ports ne $expected} {
         error "$path: qfg_resistor has ports {$ports}, expected {$expected}"
     }
@@ -569,10 +569,10 @@ proc rectify::leak_deck {header unit levels indices gmin} {
 vdd    vdd   0 {vdd}
 va     a     0 {vref}
 vb     b     0 {vref}
-vpre   pre   0 0
 vguard guard 0 @LEVEL@
 vsense gate  guard 0
-x1 a b guard guard guard pre vdd 0 @PORTS@ qfg_resistor_gates
+* controls as in hold: switch off, dummy and hold path on
+x1 a b guard guard guard vdd 0 vdd vdd vdd 0 @PORTS@ qfg_resistor_gates
 
 * gmin far below the junction and channel leak of the gate
 .option gmin=@GMIN@ abstol=1e-18 itl1=500 itl2=500
@@ -634,9 +634,9 @@ proc rectify::beta_deck {header vref levels} {
 vdd   vdd  0 {vdd}
 va    a    0 {vref}
 vb    b    0 {vref}
-vpre  pre  0 0
 @SOURCES@
-x1 a b g1 g2 g3 pre vdd 0 g1 g2 g3 qfg_resistor_gates
+* controls as in hold
+x1 a b g1 g2 g3 vdd 0 vdd vdd vdd 0 g1 g2 g3 qfg_resistor_gates
 
 .control
 dc va @LOW@ @HIGH@ 0.002

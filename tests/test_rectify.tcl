@@ -300,7 +300,7 @@ test f0_sign {a lowered gate raises f0} -body {
 
 test gates_cell {the gates come out as ports and the next cell is left out} -body {
     set text [rectify::gates_cell [file join $cases cells_guarded.spice]]
-    list [string match "*.subckt qfg_resistor_gates a b vg1 vg2 vg3 precharge vdd vss g1 g2 g3\n*" $text] \
+    list [string match "*.subckt qfg_resistor_gates a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd vss g1 g2 g3\n*" $text] \
          [string match "*other*" $text] [string match "*.ends qfg_resistor_gates*" $text] \
          [string match "*w=0.42 nf=1\n*" $text]
 } -result {1 0 1 1}
