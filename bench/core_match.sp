@@ -17,14 +17,17 @@ vdd       vdd       0 {vdd}
 vcm_src   vcm_src   0 {vref}
 vq_src    vq        0 0.265
 vin_src   vin_src   0 dc {vref} ac 1
-vpre      pre_src   0 0
+* controls as precharge_driver holds them after a release
+vclose    close_b   0 {vdd}
+vopen     open_pulse 0 0
+vdummy    dummy     0 {vdd}
+vhold     hold      0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Source impedances and bias currents
 * ------------------------------------------------------------------------------
 rvin  vin_src vin       1k
 rvcm  vcm_src vcm       1k
-rpre  pre_src precharge 100
 isum  vdd ib_sum  {ibias}
 iint1 vdd ib_int1 {ibias}
 iint2 vdd ib_int2 {ibias}
@@ -63,7 +66,6 @@ xrcm3 rcm2 sp   0 sky130_fd_pr__res_high_po_0p69 L=211.3 mult=1 m=1
 * ------------------------------------------------------------------------------
 * Core and output loads
 * ------------------------------------------------------------------------------
-xpre  vdd 0 precharge close_b open_pulse dummy hold precharge_driver
 xcore vdd 0 hp bp lp vcm close_b open_pulse dummy hold ib_int1 ib_int2
 + r1vg1 r1vg2 r1vg3 r2vg1 r2vg2 r2vg3 khn_core
 clp lp 0 1p

@@ -20,8 +20,16 @@ vq         vq    0     {vq_bias}
 evg1       vg1   0     vol='v(vq) + 7/9 * (v(a) - vref)'
 evg2       vg2   0     vol='v(vq) + 4/9 * (v(a) - vref)'
 evg3       vg3   0     vol='v(vq) + 1/9 * (v(a) - vref)'
-vprecharge pre0  0     pwl(0 {vdd} 100u {vdd} 100.001u 0)
-rprecharge pre0  pre   100
+* Controls as precharge_driver releases the gates at 100 us: the switch off,
+* the dummies on 2 ns later and the hold path on after 5 ns
+vclose     close0 0    pwl(0 0 100u 0 100.001u {vdd})
+vopen      open0  0    pwl(0 0 100u 0 100.001u {vdd} 100.004u {vdd} 100.005u 0)
+vdummy     dummy0 0    pwl(0 0 100.002u 0 100.003u {vdd})
+vhold      hold0  0    pwl(0 0 100.005u 0 100.006u {vdd})
+rclose     close0 close_b    100
+ropen      open0  open_pulse 100
+rdummy     dummy0 dummy      100
+rhold      hold0  hold       100
 
 *===============================================================================
 * Drive and virtual ground
@@ -31,7 +39,6 @@ vsine      a1    a0    sin(0 {amplitude} 1k 200u)
 rdrive     a1    a     1k
 vground    b     0     {vref}
 
-xpre vdd 0 pre close_b open_pulse dummy hold precharge_driver
 x1 a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd 0 qfg_resistor
 
 * The resistor current is a few nA, so abstol is lowered. Gear integration is

@@ -16,7 +16,7 @@ set dummy_width      3.5
 # Each unit is a slice with its pfet on top, its 15 C_a units below it and
 # its switch group in a deep n-well tub of its own under the capacitors,
 # with the pull-up of its switch gate in a vdd n-well to the right of the
-# tub. x grows from a to b.
+# tub and the release pull-down beyond it. x grows from a to b.
 
 set unit_width     6.86
 set unit_height    5.4
