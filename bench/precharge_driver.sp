@@ -1,4 +1,3 @@
-* ==============================================================================
 * precharge_driver.sp   Precharge input stage alone, into the core's lines
 * ==============================================================================
 
@@ -83,7 +82,7 @@ echo edge_ns = $&edge_ns
 destroy all
 
 * ------------------------------------------------------------------------------
-* Hysteresis from a slow pin ramp
+* Hysteresis and edges from a 100 us pin ramp
 * ------------------------------------------------------------------------------
 alterparam fall=100u
 reset
@@ -98,6 +97,18 @@ let hysteresis_v = threshold_high - threshold_low
 echo threshold_low_v = $&threshold_low
 echo threshold_high_v = $&threshold_high
 echo hysteresis_v = $&hysteresis_v
+
+let low = 0.1 * supply_level
+let high = 0.9 * supply_level
+meas tran slow_rise_close trig v(close_b) val=$&low rise=1 from=19u targ v(close_b) val=$&high rise=1 from=19u
+meas tran slow_rise_hold trig v(hold) val=$&low rise=1 from=19u targ v(hold) val=$&high rise=1 from=19u
+meas tran slow_fall_close trig v(close_b) val=$&high fall=1 from=130u targ v(close_b) val=$&low fall=1 from=130u
+let slow_edge_ns = slow_rise_close * 1e9
+echo slow_edge_ns = $&slow_edge_ns
+let slow_edge_ns = slow_rise_hold * 1e9
+echo slow_edge_ns = $&slow_edge_ns
+let slow_edge_ns = slow_fall_close * 1e9
+echo slow_edge_ns = $&slow_edge_ns
 destroy all
 
 * ------------------------------------------------------------------------------

@@ -1,4 +1,3 @@
-* ==============================================================================
 * release_slow.sp   Stored gate error for slow precharge pin falls
 * ==============================================================================
 * As the precharge bench at vtune = 0.9 V, with the pin falling in 1 us and
