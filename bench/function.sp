@@ -16,6 +16,7 @@ vtune_src vtune_src 0 0.45
 vpre      pre_src   0 dc 0 pwl(0 0 100u {vdd} 2.1m {vdd} 2.100001m 0)
 
 .include fixture.spice
+.save v(vin) v(lp) v(bp) v(hp)
 
 .control
 let f0_target = 1000
@@ -23,8 +24,14 @@ let f0_target = 1000
 .include tune_f0.inc
 .include tune_check.inc
 
+* The gates float after release, and ngspice integrates its Newton residual
+* onto them, so the transient runs at tolerances far below the sign-off
+* default.
+
 .control
 destroy all
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 tran 2u 10m 0 2u
 meas tran vin_pp pp v(vin) from=8m to=10m
 meas tran lp_pp  pp v(lp)  from=8m to=10m

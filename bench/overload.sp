@@ -44,9 +44,14 @@ let f0_target = 1000
 * ------------------------------------------------------------------------------
 * With the second precharge
 * ------------------------------------------------------------------------------
+* The gates float after release, and ngspice integrates its Newton residual
+* onto them, so both transients run at tolerances far below the sign-off
+* default.
 
 .control
 destroy all
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 tran 2u 28.5m 0 2u
 meas tran hp_high_v max v(hp) from=9m to=19m
 meas tran hp_low_v  min v(hp) from=9m to=19m

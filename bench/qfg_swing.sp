@@ -82,6 +82,10 @@ end
 *===============================================================================
 * Sine after release, harmonics over the last period
 *===============================================================================
+* The gates float after release and ngspice integrates its Newton residual
+* onto them, so the transient runs at far tighter tolerances than the search.
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 tran 0.5u 3.2m 0 1u
 set fourgridsize = 2000
 fourier 1k i(vground)

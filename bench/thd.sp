@@ -14,6 +14,7 @@ vtune_src vtune_src 0 0.45
 vpre      pre_src   0 dc 0 pwl(0 {vdd} 200u {vdd} 200.001u 0)
 
 .include fixture.spice
+.save v(lp) v(hp)
 
 .control
 let f0_target = 1000
@@ -21,8 +22,14 @@ let f0_target = 1000
 .include tune_f0.inc
 .include tune_check.inc
 
+* The gates float after release, and ngspice integrates its Newton residual
+* onto them, so the transient runs at tolerances far below the sign-off
+* default.
+
 .control
 destroy all
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 set fourgridsize = 2000
 tran 1u 11.5m 0 1u
 fourier 1k v(lp)

@@ -26,8 +26,14 @@ let f0_target = 1000
 * One transient a point
 * ==============================================================================
 
+* The gates float after release, and ngspice integrates its Newton residual
+* onto them, so every transient runs at tolerances far below the sign-off
+* default.
+
 .control
 destroy all
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 set fourgridsize = 2000
 
 let offset = @vin_src[dc]

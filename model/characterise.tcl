@@ -198,8 +198,18 @@ destroy all
 alter vtest acmag = 0
 }]
     }
+    # The gates float during the triangles, and ngspice integrates its Newton
+    # residual onto them, so the triangles run last, at tolerances far below
+    # the sign-off default that the operating points and AC runs keep.
+    set triangle_steps {}
+    if {[llength $triangles] > 0} {
+        append triangle_steps {
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
+}
+    }
     foreach {vtune period stop pwl} $triangles {
-        append steps [string map [list @VT@ $vtune @PWL@ $pwl @STOP@ $stop @STEP@ [expr {$period / 2000.0}] @NAME@ [format triangle_%.3f.txt $vtune]] {
+        append triangle_steps [string map [list @VT@ $vtune @PWL@ $pwl @STOP@ $stop @STEP@ [expr {$period / 2000.0}] @NAME@ [format triangle_%.3f.txt $vtune]] {
 alter vtune_src dc = @VT@
 alter @vtest[pwl] = [ @PWL@ ]
 tran @STEP@ @STOP@ 0 @STEP@
@@ -209,7 +219,7 @@ wrdata @NAME@ across current
 destroy all
 }]
     }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @STEPS@ $steps] {* model: gate bias, resistor, OTA and buffer
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @STEPS@ $steps @TRIANGLES@ $triangle_steps] {* model: gate bias, resistor, OTA and buffer
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -287,6 +297,9 @@ let g_cm = real(v(vcm))
 let g_q = real(v(xgb.cq) - v(vcm))
 let g_gate = real((v(xr.g1) + v(xr.g2) + v(xr.g3)) / 3 - v(vcm))
 echo row_supply $&a_dd $&g_cm $&g_q $&g_gate
+destroy all
+alter vdd acmag = 0
+@TRIANGLES@
 .endc
 .end
 }]

@@ -218,6 +218,29 @@ test body-missing {a subcircuit with no matching line is an error} -body {
 } -returnCodes error -match glob -result {*no line of qfg_resistor*}
 
 # ------------------------------------------------------------------------------
+# Tolerances of the block deck
+# ------------------------------------------------------------------------------
+
+# Text of the block deck with one triangle, and the offsets of its landmarks
+proc triangle_deck {} {
+    lassign [characterise::triangle 1e8] period stop pwl
+    return [characterise::blocks_deck header.spice cells.spice [list 0.450 $period $stop $pwl]]
+}
+
+test deck-triangle-tight {the triangle follows every op and ac run, at the tight tolerances} -body {
+    set text [triangle_deck]
+    set option [string first "\noption reltol=1e-6 abstol=1e-15 chgtol=1e-18\n" $text]
+    set tran [string first "\ntran " $text]
+    list [expr {$option > 0 && $option < $tran}] \
+        [expr {$tran > [string last "\nop\n" $text] && $tran > [string last "\nac " $text]}]
+} -result {1 1}
+
+test deck-no-triangle {the first pass runs no transient and keeps the default tolerances} -body {
+    set text [characterise::blocks_deck header.spice cells.spice {}]
+    list [string first "\ntran " $text] [string first "option reltol" $text]
+} -result {-1 -1}
+
+# ------------------------------------------------------------------------------
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
