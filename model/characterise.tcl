@@ -190,7 +190,7 @@ echo row_tune @VT@ $&vq
 destroy all
 alter vtest acmag = 1
 ac lin 1 1k 1k
-let y = -i(vbm)
+let y = -i(vbm) / (v(a) - v(b))
 let r0 = 1 / real(y)
 let c_ft = imag(y) / (2 * pi * 1k)
 echo row_r0 @VT@ $&r0 $&c_ft
@@ -201,10 +201,19 @@ alter vtest acmag = 0
     # The gates float during the triangles, and ngspice integrates its Newton
     # residual onto them, so the triangles run last, at tolerances far below
     # the sign-off default that the operating points and AC runs keep.
+    # precharge is high in each triangle's operating point, as at t = 0 of
+    # vpre's waveform. At these tolerances that point needs more iterations
+    # per gmin step than the default 50 (vtune = 0.1 V at ss_cold); without
+    # them ngspice falls back to a transient operating point, from which the
+    # gates drifted 60 mV after release.
     set triangle_steps {}
     if {[llength $triangles] > 0} {
         append triangle_steps {
-option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+op
+let supply = v(vdd)
+alter vpre dc = $&supply
+destroy all
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18 itl1=500 itl2=500
 echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 }
     }
@@ -223,19 +232,27 @@ destroy all
 .include "@HEADER@"
 .include "@NETLIST@"
 
-vdd       vdd   0 dc {vdd} ac 0
-vref_src  vref  0 {vref}
-ibias     0     ibias {ibias}
-vtune_src vtune 0 0.45
-vpre      pre   0 dc 0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
+* Each source reaches the blocks through an impedance, the fixture's where it
+* has one. With ideal sources on capacitive nodes the triangles' transients
+* stop at the release with 'timestep too small' under the tight tolerances.
+vdd       vdd      0 dc {vdd} ac 0
+vref_src  vref_src 0 {vref}
+rvref     vref_src vref 10k
+ibias     0        ibias {ibias}
+vtune_src tune_src 0 0.45
+rvtune    tune_src vtune 10k
+vpre      pre_src  0 dc 0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
+rpre      pre_src  pre 100
 
 xbias vdd 0 ibias ib_sum ib_int1 ib_int2 ib_cm ib_gb1 ib_gb2 bias_mirror
 xcm   vdd 0 vref vcm ib_cm cm_buffer
 
 * resistor under test and its gate bias
-eb    bh 0 vcm 0 1
+eb    b_copy 0 vcm 0 1
+rb    b_copy bh 100
 vbm   bh b 0
-ea    ah 0 vcm 0 1
+ea    a_copy 0 vcm 0 1
+ra    a_copy ah 100
 vtest a ah dc 0 ac 0 pwl(0 0 1 0)
 xgb   vdd 0 a vtune vcm ib_gb1 vg1 vg2 vg3 gate_bias
 xr    a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
@@ -243,11 +260,13 @@ xr    a b vg1 vg2 vg3 pre vdd 0 qfg_resistor
 * The second resistor's gate bias puts its own replica on vcm, as in the
 * filter. Its input is a copy of vcm, so that its replica's current stays
 * off the buffer.
-ea2   a2 0 vcm 0 1
+ea2   a2_copy 0 vcm 0 1
+ra2   a2_copy a2 100
 xgb2  vdd 0 a2 vtune vcm ib_gb2 vg21 vg22 vg23 gate_bias
 
 * OTA under test, loop closed at DC only, into C_int
-vinp  inp 0 dc {vref} ac 0
+vinp  inp_src 0 dc {vref} ac 0
+rinp  inp_src inp 100
 xota  vdd 0 inp inn out ib_int1 miller_ota
 rfb   out inn 1g
 cfb   inn 0 1
@@ -298,7 +317,6 @@ let g_q = real(v(xgb.cq) - v(vcm))
 let g_gate = real((v(xr.g1) + v(xr.g2) + v(xr.g3)) / 3 - v(vcm))
 echo row_supply $&a_dd $&g_cm $&g_q $&g_gate
 destroy all
-alter vdd acmag = 0
 @TRIANGLES@
 .endc
 .end

@@ -227,12 +227,11 @@ proc triangle_deck {} {
     return [characterise::blocks_deck header.spice cells.spice [list 0.450 $period $stop $pwl]]
 }
 
-test deck-triangle-tight {the triangle follows every op and ac run, at the tight tolerances} -body {
+test deck-triangle-tight {the triangle follows every ac run, at the tight tolerances} -body {
     set text [triangle_deck]
-    set option [string first "\noption reltol=1e-6 abstol=1e-15 chgtol=1e-18\n" $text]
+    set option [string first "\noption reltol=1e-6 abstol=1e-15 chgtol=1e-18" $text]
     set tran [string first "\ntran " $text]
-    list [expr {$option > 0 && $option < $tran}] \
-        [expr {$tran > [string last "\nop\n" $text] && $tran > [string last "\nac " $text]}]
+    list [expr {$option > 0 && $option < $tran}] [expr {$tran > [string last "\nac " $text]}]
 } -result {1 1}
 
 test deck-no-triangle {the first pass runs no transient and keeps the default tolerances} -body {
