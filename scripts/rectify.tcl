@@ -481,108 +481,66 @@ proc rectify::run_deck {folder name text {strict 0}} {
     return $log
 }
 
-proc rectify::filter_deck {header netlist root settings gates guards} {
-    set saves {}
-    set lets {}
-    set names {}
-    foreach gate $gates guard $guards {
-        lappend saves v($gate) v($guard)
+# Names that the .param lines of a deck declare
+proc rectify::deck_params {path} {
+    if {![file readable $path]} {
+        error "no deck $path"
     }
-    set index 0
-    foreach resistor $::rectify::resistors {
-        foreach unit $::rectify::gates {
-            append lets "let gate_${resistor}_$unit = v([lindex $gates $index])\n"
-            append lets "let guard_${resistor}_$unit = v([lindex $guards $index])\n"
-            lappend names gate_${resistor}_$unit guard_${resistor}_$unit
-            incr index
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [joined_lines $text] {
+        if {[regexp -nocase {^\.param\s+(.*)$} $line -> rest]} {
+            foreach {whole name} [regexp -all -inline {(\w+)\s*=} $rest] {
+                lappend names [string tolower $name]
+            }
         }
     }
-    return [string map [list \
-        @HEADER@  $header \
-        @NETLIST@ $netlist \
-        @ROOT@    $root \
-        @F0@      [dict get $settings f0_hz] \
-        @TONE@    [dict get $settings tone_hz] \
-        @PEAK@    $::rectify::tone_peak_v \
-        @START@   $::rectify::tone_start_s \
-        @RELEASE@ $::rectify::release_s \
-        @FALL@    [expr {$::rectify::release_s + 1e-9}] \
-        @STEP@    [dict get $settings step_s] \
-        @STOP@    [dict get $settings stop_s] \
-        @SAVES@   [join $saves] \
-        @LETS@    $lets \
-        @NAMES@   [join $names]] {* rectify: whole filter under a sustained tone
-.include "@HEADER@"
-.include "@NETLIST@"
-
-vdd       vdd       0 {vdd}
-vref_src  vref_src  0 {vref}
-vin_src   vin_src   0 dc {vref} ac 1 sin({vref} @PEAK@ @TONE@ @START@)
-vtune_src vtune_src 0 0.45
-vpre      pre_src   0 dc 0 pwl(0 {vdd} @RELEASE@ {vdd} @FALL@ 0)
-
-.include "@ROOT@/bench/fixture.spice"
-
-.control
-let f0_target = @F0@
-.endc
-.include "@ROOT@/bench/tune_f0.inc"
-.include "@ROOT@/bench/tune_check.inc"
-
-.control
-destroy all
-save @SAVES@
-tran @STEP@ @STOP@ 0 @STEP@
-@LETS@
-set wr_singlescale
-wrdata waves.txt @NAMES@
-.endc
-.end
-}]
+    return $names
 }
 
-# Leak onto gate unit of the lone cell. The other two gates and every guard
-# port share the swept guard node, so only the gate under test has an error.
-proc rectify::leak_deck {header unit levels indices gmin} {
-    set ports {}
-    foreach gate $::rectify::gates {
-        lappend ports [expr {$gate == $unit ? "gate" : "guard"}]
+# Deck in the run folder that runs one of the bench decks. The cells come
+# first, because ngspice keeps the first definition of a subcircuit, and the
+# header and the settings come last, because it keeps the last definition of
+# a parameter. Control variables are set ahead of the deck's own blocks.
+proc rectify::wrapper {title deck cells header params variables} {
+    set declared [deck_params $deck]
+    set text "* $title\n"
+    if {[dict size $variables] > 0} {
+        append text ".control\n"
+        dict for {name value} $variables {
+            append text "set $name = $value\n"
+        }
+        append text ".endc\n"
     }
-    set span $::rectify::error_span_v
-    set sweeps {}
-    foreach index $indices {
-        append sweeps "echo level_mark $index\n"
-        append sweeps [format "alter vguard dc = %.6f\n" [lindex $levels $index]]
-        append sweeps [format "dc vsense %.6f %.6f %.6g\n" -$span $span $::rectify::error_step_v]
-        append sweeps "wrdata leak_${unit}_$index.txt v(guard) i(vsense)\ndestroy all\n"
+    foreach path [list $cells $deck $header] {
+        if {$path ne ""} {
+            append text ".include \"$path\"\n"
+        }
     }
-    return [string map [list \
-        @HEADER@ $header \
-        @UNIT@   $unit \
-        @LEVEL@  [lindex $levels [lindex $indices 0]] \
-        @PORTS@  [join $ports] \
-        @GMIN@   $gmin \
-        @SWEEPS@ $sweeps] {* rectify: leak onto gate @UNIT@ of a lone QFG resistor
-.include "@HEADER@"
-.include "gates.spice"
+    dict for {name value} $params {
+        if {![string is double -strict $value]} {
+            error "setting $name of [file tail $deck] is no number: $value"
+        }
+        if {$name ni $declared} {
+            error "[file tail $deck] has no parameter $name"
+        }
+        append text [format ".param %s=%.9g\n" $name $value]
+    }
+    append text ".end\n"
+    return $text
+}
 
-vdd    vdd   0 {vdd}
-va     a     0 {vref}
-vb     b     0 {vref}
-vpre   pre   0 0
-vguard guard 0 @LEVEL@
-vsense gate  guard 0
-x1 a b guard guard guard pre vdd 0 @PORTS@ qfg_resistor_gates
-
-* gmin far below the junction and channel leak of the gate
-.option gmin=@GMIN@ abstol=1e-18 itl1=500 itl2=500
-
-.control
-set wr_singlescale
-@SWEEPS@
-.endc
-.end
-}]
+# Tone peak in volts from an argument in millivolts
+proc rectify::tone_peak {argument} {
+    if {![string is double -strict $argument]} {
+        error "tone peak '$argument' is no number of millivolts"
+    }
+    if {$argument < 1 || $argument > 900} {
+        error "tone peak $argument mV is outside 1 to 900 mV"
+    }
+    return [expr {$argument / 1e3}]
 }
 
 # True where a level's sweep holds a current that no held gate can carry.
@@ -614,55 +572,21 @@ proc rectify::level_sections {log} {
     return $sections
 }
 
-# Resistance of the lone cell with its gates on levels, then all 1 mV higher
-proc rectify::beta_deck {header vref levels} {
-    set sources {}
-    set raise {}
-    foreach gate $::rectify::gates level $levels {
-        append sources [format "vgate%d g%d 0 %.6f\n" $gate $gate $level]
-        append raise [format "alter vgate%d dc = %.6f\n" $gate [expr {$level + 0.001}]]
-    }
-    return [string map [list \
-        @HEADER@  $header \
-        @SOURCES@ $sources \
-        @RAISE@   $raise \
-        @LOW@     [expr {$vref - 0.001}] \
-        @HIGH@    [expr {$vref + 0.001}]] {* rectify: gate sensitivity of a lone QFG resistor
-.include "@HEADER@"
-.include "gates.spice"
-
-vdd   vdd  0 {vdd}
-va    a    0 {vref}
-vb    b    0 {vref}
-vpre  pre  0 0
-@SOURCES@
-x1 a b g1 g2 g3 pre vdd 0 g1 g2 g3 qfg_resistor_gates
-
-.control
-dc va @LOW@ @HIGH@ 0.002
-let r_held = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
-print r_held > r_held.txt
-destroy all
-@RAISE@
-dc va @LOW@ @HIGH@ 0.002
-let r_raised = (v(a)[1] - v(a)[0]) / (i(vb)[1] - i(vb)[0])
-print r_raised > r_raised.txt
-.endc
-.end
-}]
-}
-
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-proc rectify::main {mode} {
+proc rectify::main {mode {peak_mv {}}} {
     variable modes
     if {![dict exists $modes $mode]} {
         error "unknown mode $mode: [join [dict keys $modes] {, }]"
     }
     set settings [dict get $modes $mode]
     set prefix [dict get $settings prefix]
+    set peak $::rectify::tone_peak_v
+    if {$peak_mv ne ""} {
+        set peak [tone_peak $peak_mv]
+    }
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {
             error "$name is not set"
@@ -672,10 +596,7 @@ proc rectify::main {mode} {
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set vref 0.9
-    if {[info exists ::env(SIGNOFF_VREF)]} {
-        set vref $::env(SIGNOFF_VREF)
-    }
+    set benches [file join $root bench]
 
     # One thread a run. signoff's start-up file sets it; outside signoff a
     # start-up file in the run folder does.
@@ -686,10 +607,26 @@ proc rectify::main {mode} {
     }
 
     # Whole filter
-    set gates [gate_probes $netlist]
-    set guards [guard_probes]
+    set probes {}
+    set index 0
+    foreach gate [gate_probes $netlist] guard [guard_probes] {
+        set resistor [lindex $::rectify::resistors [expr {$index / 3}]]
+        set unit [lindex $::rectify::gates [expr {$index % 3}]]
+        dict set probes gate_${resistor}_$unit $gate
+        dict set probes guard_${resistor}_$unit $guard
+        incr index
+    }
+    set params [dict create \
+        f0           [dict get $settings f0_hz] \
+        f_tone       [dict get $settings tone_hz] \
+        tone_peak    $peak \
+        tone_start   $::rectify::tone_start_s \
+        release_time $::rectify::release_s \
+        step_time    [dict get $settings step_s] \
+        stop_time    [dict get $settings stop_s]]
     file delete [file join $folder waves.txt]
-    run_deck $folder filter [filter_deck $header $netlist $root $settings $gates $guards]
+    run_deck $folder filter [wrapper "rectify filter run, $mode" \
+        [file join $benches rectify_filter.sp] $netlist $header $params $probes]
     set rows [read_columns [file join $folder waves.txt] 13]
     set stop [dict get $settings stop_s]
     if {[lindex $rows end 0] < $stop * (1.0 - 1e-9)} {
@@ -746,7 +683,15 @@ proc rectify::main {mode} {
             if {[llength $left] == 0} {
                 break
             }
-            set deck [leak_deck $header $unit $levels $left $gmin]
+            set params [dict create \
+                gmin        $gmin \
+                error_span  $::rectify::error_span_v \
+                error_step  $::rectify::error_step_v \
+                level_first [lindex $levels 0] \
+                level_step  $::rectify::guard_step_v]
+            set variables [dict create unit $unit levels "( $left )"]
+            set deck [wrapper "rectify leak sweep, gate $unit" \
+                [file join $benches rectify_leak.sp] "" $header $params $variables]
             set log [run_deck $folder leak_$unit $deck 0]
             set sections [level_sections $log]
             set failed {}
@@ -796,8 +741,13 @@ proc rectify::main {mode} {
         lappend levels [expr {0.5 * ([lindex $before [expr {2 * ($unit - 1)}]]
                                     + [lindex $before [expr {2 * ($unit + 2)}]])}]
     }
+    set params [dict create gate_raise 0.001]
+    foreach unit $::rectify::gates level $levels {
+        dict set params gate$unit $level
+    }
     file delete [file join $folder r_held.txt] [file join $folder r_raised.txt]
-    run_deck $folder beta [beta_deck $header $vref $levels]
+    run_deck $folder beta [wrapper "rectify sensitivity run" \
+        [file join $benches rectify_beta.sp] "" $header $params {}]
     set held [read_value [file join $folder r_held.txt]]
     set raised [read_value [file join $folder r_raised.txt]]
     if {$held <= 0 || $raised <= 0} {
@@ -837,17 +787,18 @@ proc rectify::main {mode} {
         puts [format "${prefix}_track_mv = %.4f" [expr {$error * 1e3}]]
     }
     set ratio [f0_ratio [lindex $shifts 0] [lindex $shifts 1] $beta]
+    puts [format "${prefix}_tone_peak_mv = %.1f" [expr {$peak * 1e3}]]
     puts [format "${prefix}_beta_per_mv = %.5f" [expr {$beta / 1e3}]]
     puts [format "${prefix}_f0_shift_pct = %.3f" [expr {100.0 * ($ratio - 1.0)}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] > 1} {
-        puts stderr "usage: tclsh scripts/rectify.tcl ?mains?"
+    if {[llength $argv] > 2} {
+        puts stderr "usage: tclsh scripts/rectify.tcl ?tone|mains? ?tone peak in mV?"
         exit 1
     }
     set mode [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tone"}]
-    if {[catch {rectify::main $mode} message]} {
+    if {[catch {rectify::main $mode [lindex $argv 1]} message]} {
         puts stderr "rectify: $message"
         exit 1
     }

@@ -408,4 +408,59 @@ test false_branch {a sweep with a microampere on a held gate is a false operatin
     list $first $second
 } -result {1 0}
 
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+test wrapper_order {cells ahead of the deck, header and settings after it, variables first} -body {
+    set text [rectify::wrapper "filter run" [file join $root bench rectify_filter.sp] \
+        /run/cells.spice /run/header.spice {tone_peak 0.175 f0 1000} {gate_1_1 xdut.xcore.xr1_g1}]
+    set lines [split [string trim $text] "\n"]
+    list [lindex $lines 0] [lindex $lines 2] [lrange $lines 4 end]
+} -result [list {* filter run} {set gate_1_1 = xdut.xcore.xr1_g1} \
+    [list {.include "/run/cells.spice"} ".include \"[file join $root bench rectify_filter.sp]\"" \
+        {.include "/run/header.spice"} {.param tone_peak=0.175} {.param f0=1000} .end]]
+
+test wrapper_no_cells {a deck that includes its own cell file gets no cells line} -body {
+    set text [rectify::wrapper "leak" [file join $root bench rectify_leak.sp] "" /run/header.spice {gmin 1e-17} {}]
+    list [regexp -all {\.include} $text] [string match "*.control*" $text] [string match "*.param gmin=1e-17\n*" $text]
+} -result {2 0 1}
+
+test wrapper_unknown_setting {a setting that the deck does not declare fails} -body {
+    rectify::wrapper "beta" [file join $root bench rectify_beta.sp] "" /run/header.spice {gate4 0.3} {}
+} -returnCodes error -match glob -result {*rectify_beta.sp has no parameter gate4*}
+
+test wrapper_garbled_setting {a setting that is no number fails} -body {
+    rectify::wrapper "beta" [file join $root bench rectify_beta.sp] "" /run/header.spice {gate1 0.3V} {}
+} -returnCodes error -match glob -result {*gate1*no number: 0.3V*}
+
+test wrapper_missing_deck {a deck that is not there fails} -body {
+    rectify::wrapper "filter" [file join $root bench no_such_deck.sp] "" /run/header.spice {} {}
+} -returnCodes error -match glob -result {*no deck*no_such_deck.sp*}
+
+test deck_settings {every setting that the bench passes is declared by its deck} -body {
+    list [expr {[llength [lsearch -all -inline -exact [rectify::deck_params [file join $root bench rectify_filter.sp]] tone_peak]] == 1}] \
+         [lsort [rectify::deck_params [file join $root bench rectify_beta.sp]]]
+} -result {1 {gate1 gate2 gate3 gate_raise vdd vref}}
+
+test tone_peak_mv {the tone peak is given in millivolts} -body {
+    list [rectify::tone_peak 175] [rectify::tone_peak 62.5]
+} -result {0.175 0.0625}
+
+test tone_peak_garbled {a tone peak that is no number fails} -body {
+    rectify::tone_peak 175mV
+} -returnCodes error -match glob -result {*no number of millivolts*}
+
+test tone_peak_negative {a tone peak of zero or below fails} -body {
+    rectify::tone_peak -50
+} -returnCodes error -match glob -result {*outside 1 to 900 mV*}
+
+test tone_peak_in_volts {a tone peak written in volts fails} -body {
+    rectify::tone_peak 0.2
+} -returnCodes error -match glob -result {*outside*}
+
+test main_bad_peak {the bench stops on a garbled tone peak before it runs anything} -body {
+    rectify::main tone abc
+} -returnCodes error -match glob -result {*no number of millivolts*}
+
 cleanupTests
