@@ -7,10 +7,11 @@
 * own coupling, and track_error_mv is the peak of gate less guard (its mean
 * taken out) over the last period, at f0 / 10, f0 and 20 f0.
 *
-* Swing limit: the same pair at the vtune for 10 kHz and a 10 kHz sine of
-* rising amplitude. guard_swing_limit_mv is the largest amplitude at which
-* every gate's error stays within 7 mV, which fails where the guards clip near
-* vss. It is judged nowhere and stated as an operating limit.
+* Swing limits: the same pair at the vtune for f0 = 1 kHz and for 10 kHz, with
+* a sine at f0 of rising amplitude. guard_swing_limit_1k_mv and
+* guard_swing_limit_10k_mv are the largest amplitudes at which every gate's
+* error stays within 7 mV, which fails where the guards clip near vss. They
+* are judged nowhere and stated as operating limits.
 *
 * Refresh: the whole filter at f0 = 1 kHz with a 50 mV tone at f0, and a
 * 100 us precharge pulse that ends at the tone's peak or at its zero
@@ -34,15 +35,22 @@ vpre      pre_src   0 dc 0 pwl(0 0 1 0)
 * Lone pair: gate_bias and qfg_resistor
 * ------------------------------------------------------------------------------
 * Its own vtune follows the searched one through a voltage-controlled source,
-* so both parts of the bench share one tuning.
-etune     tune_lone 0   vtune 0 1
-vcm_lone  cm_lone   0   {vref}
+* so both parts of the bench share one tuning. Every source of the pair
+* drives it through a resistor, because under the tight tolerances the
+* branch current of a source tied straight to a gate or a held node fails to
+* converge at a precharge edge and stops the transient.
+etune     tune_copy 0   vtune 0 1
+rtune     tune_copy tune_lone 10k
+vcm_lone  cm_src    0   {vref}
+rcm_lone  cm_src    cm_lone 10
 va_lone   a_dc      0   {vref}
 vsine     a_src     a_dc dc 0 sin(0 {a_track} {f_track} 100u)
 ra_lone   a_src     a_lone 1k
-vb_lone   b_lone    0   {vref}
+vb_lone   b_src     0   {vref}
+rb_lone   b_src     b_lone 10
 ib_lone   vdd       ib_lone 0.5u
-vpre_lone pre_lone  0   pwl(0 {vdd} 100u {vdd} 100.001u 0)
+vpre_lone pre_lone_src 0 pwl(0 {vdd} 100u {vdd} 100.001u 0)
+rpre_lone pre_lone_src pre_lone 100
 xgb_lone  vdd 0 a_lone tune_lone cm_lone ib_lone guard1 guard2 guard3 gate_bias
 xr_lone   a_lone b_lone guard1 guard2 guard3 pre_lone vdd 0 qfg_resistor
 .save v(a_lone) v(xr_lone.g1) v(xr_lone.g2) v(xr_lone.g3) v(guard1) v(guard2) v(guard3)
@@ -64,6 +72,8 @@ foreach frequency 100 1000 20000
   alterparam a_track = 0.1
   reset
   alter vtune_src dc = $tune_1k
+  option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+  echo tolerances: reltol $reltol abstol $abstol chgtol $chgtol
   let period = 1 / $frequency
   let stop_time = 100u + 4 * period
   let step_time = period / 400
@@ -74,10 +84,10 @@ foreach frequency 100 1000 20000
   tran $step $stop 0 $step
   foreach gate 1 2 3
     let error = v(xr_lone.g$gate) - v(guard$gate)
-    meas tran error_mean avg error from=$window to=$stop
-    let error = abs(error - error_mean)
-    meas tran error_peak max error from=$window to=$stop
-    let track_error_mv = error_peak * 1e3
+    meas tran error_mean_$gate avg error from=$window to=$stop
+    let error = abs(error - error_mean_$gate)
+    meas tran error_peak_$gate max error from=$window to=$stop
+    let track_error_mv = error_peak_$gate * 1e3
     echo track_error_mv = $&track_error_mv
   end
   destroy all
@@ -95,34 +105,58 @@ let f0_target = 10000
 .include tune_f0.inc
 .include tune_check.inc
 
+* Amplitudes rise in 25 mV steps and the first failure ends the loop, so a
+* larger amplitude that passes again is never counted.
 .control
 set tune_10k = $&vt_found
-set limit = 0
-alterparam f_track = 10k
-foreach amplitude 0.05 0.1 0.15 0.2 0.25 0.3
-  alterparam a_track = $amplitude
-  reset
-  alter vtune_src dc = $tune_10k
-  tran 0.25u 500u 0 0.25u
-  let worst = 0
-  foreach gate 1 2 3
-    let error = v(xr_lone.g$gate) - v(guard$gate)
-    meas tran error_mean avg error from=400u to=500u
-    let error = abs(error - error_mean)
-    meas tran error_peak max error from=400u to=500u
-    if error_peak > worst
-      let worst = error_peak
+foreach frequency 1000 10000
+  if $frequency = 1000
+    set tune = $tune_1k
+    set figure = guard_swing_limit_1k_mv
+  else
+    set tune = $tune_10k
+    set figure = guard_swing_limit_10k_mv
+  end
+  let period = 1 / $frequency
+  let stop_time = 100u + 4 * period
+  let step_time = period / 400
+  let window_time = stop_time - period
+  set stop = $&stop_time
+  set step = $&step_time
+  set window = $&window_time
+  set limit = 0
+  set failed = 0
+  alterparam f_track = $frequency
+  foreach amplitude 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45
+    if $failed = 0
+      alterparam a_track = $amplitude
+      reset
+      alter vtune_src dc = $tune
+      option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+      tran $step $stop 0 $step
+      let worst = 0
+      foreach gate 1 2 3
+        let error = v(xr_lone.g$gate) - v(guard$gate)
+        meas tran swing_mean_$gate avg error from=$window to=$stop
+        let error = abs(error - swing_mean_$gate)
+        meas tran swing_peak_$gate max error from=$window to=$stop
+        if swing_peak_$gate > worst
+          let worst = swing_peak_$gate
+        end
+      end
+      let worst_mv = worst * 1e3
+      echo swing $amplitude V at $frequency Hz: worst guard error $&worst_mv mV
+      if worst_mv > 7
+        set failed = 1
+      else
+        set limit = $amplitude
+      end
+      destroy all
     end
   end
-  let worst_mv = worst * 1e3
-  echo swing $amplitude V: worst guard error $&worst_mv mV
-  if worst_mv <= 7
-    set limit = $amplitude
-  end
-  destroy all
+  let limit_mv = $limit * 1e3
+  echo $figure = $&limit_mv
 end
-let guard_swing_limit_mv = $limit * 1e3
-echo guard_swing_limit_mv = $&guard_swing_limit_mv
 .endc
 
 * ------------------------------------------------------------------------------
@@ -137,6 +171,7 @@ reset
 alter vtune_src dc = $tune_1k
 alter @vin_src[sin] = [ 0.9 0.05 1k 1m ]
 alter @vpre[pwl] = [ 0 0 5.15m 0 5.150001m 1.8 5.25m 1.8 5.250001m 0 ]
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
 tran 2u 10m 0 2u
 let f_tone = 1000
 let window_start = 2m
