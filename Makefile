@@ -17,7 +17,7 @@ PROBED   := build/stability/khn_probed.spice
 CROSSING_BENCHES := tune function stability qfg_swing cm_zout precharge
 CROSSING_CORNERS := ff_hot_low,ss_cold_low_passives,ff_hot_high_passives
 
-.PHONY: all netlist layout plots sim test check crossings clean
+.PHONY: all netlist layout plots sim test check crossings rectify-limit clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -183,6 +183,14 @@ check: netlist layout test
 
 crossings: netlist layout
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+
+# Rectification at the swing limit, one corner a bench (sweeps/rectify_limit.toml)
+RECTIFY_LIMIT_CORNERS := tt ss_cold ff_hot
+
+rectify-limit: netlist layout
+	for corner in $(RECTIFY_LIMIT_CORNERS); do \
+	    signoff sim sweeps/rectify_limit.toml rectify_limit_$$corner --corner $$corner -j 1 || exit 1; \
+	done
 
 clean:
 	rm -rf build

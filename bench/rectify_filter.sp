@@ -4,8 +4,8 @@
 * is released at release_time. A tone of tone_peak at f_tone runs from
 * tone_start, and each QFG gate and its guard node are written to waves.txt
 * (time, then gate and guard of gates 1 to 3 of resistor 1, then of 2).
-* scripts/rectify.tcl runs this deck with its own settings and the gate
-* probes of the netlist in use; on its own it probes the extracted core.
+* scripts/rectify.tcl runs this deck with its own settings and the probes of
+* the netlist in use; on its own it probes the extracted core.
 * ==============================================================================
 
 .param vdd=1.8 vref=0.9 ibias=1u
@@ -43,16 +43,24 @@ if $?gate_1_1 = 0
   set gate_2_2 = xdut.xcore.xr2_g2
   set gate_2_3 = xdut.xcore.xr2_g3
 end
+if $?guard_1_1 = 0
+  set guard_1_1 = xdut.r1vg1
+  set guard_1_2 = xdut.r1vg2
+  set guard_1_3 = xdut.r1vg3
+  set guard_2_1 = xdut.r2vg1
+  set guard_2_2 = xdut.r2vg2
+  set guard_2_3 = xdut.r2vg3
+end
 
 destroy all
-save v($gate_1_1) v(xdut.r1vg1) v($gate_1_2) v(xdut.r1vg2) v($gate_1_3) v(xdut.r1vg3)
-save v($gate_2_1) v(xdut.r2vg1) v($gate_2_2) v(xdut.r2vg2) v($gate_2_3) v(xdut.r2vg3)
+save v($gate_1_1) v($guard_1_1) v($gate_1_2) v($guard_1_2) v($gate_1_3) v($guard_1_3)
+save v($gate_2_1) v($guard_2_1) v($gate_2_2) v($guard_2_2) v($gate_2_3) v($guard_2_3)
 option reltol=1e-6 abstol=1e-15 chgtol=1e-18
 echo tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 tran $&step_setting $&stop_setting 0 $&step_setting
 
 set wr_singlescale
-wrdata waves.txt v($gate_1_1) v(xdut.r1vg1) v($gate_1_2) v(xdut.r1vg2) v($gate_1_3) v(xdut.r1vg3) v($gate_2_1) v(xdut.r2vg1) v($gate_2_2) v(xdut.r2vg2) v($gate_2_3) v(xdut.r2vg3)
+wrdata waves.txt v($gate_1_1) v($guard_1_1) v($gate_1_2) v($guard_1_2) v($gate_1_3) v($guard_1_3) v($gate_2_1) v($guard_2_1) v($gate_2_2) v($guard_2_2) v($gate_2_3) v($guard_2_3)
 .endc
 
 .end
