@@ -1,4 +1,4 @@
-* tracking.sp   Guard nodes against the gates, swing limit and refresh
+* tracking.sp   Guard nodes against the gates, swing limits and refresh
 * ==============================================================================
 * Tracking: one gate_bias drives the guards of one qfg_resistor, the pair as
 * in the filter at the vtune for f0 = 1 kHz, with 100 mV peak at the
