@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS    := miller_ota qfg_resistor precharge_driver gate_bias cm_buffer bias_mirror
-BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge release_slow precharge_driver cm_zout q_mismatch guard_mismatch tracking rectify rectify_mains overload retune gate_hold model
+BENCHES  := function tune q psrr thd noise offset power stability qfg_swing precharge release_slow precharge_driver cm_zout q_mismatch guard_mismatch tracking swing rectify rectify_mains overload retune gate_hold model
 CONFIGS  := $(wildcard signoff/*.toml)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 

@@ -14,12 +14,19 @@
 *===============================================================================
 * Supply, guard nodes and precharge
 *===============================================================================
-* Gate weights 7/9, 4/9 and 1/9 of the drive, b being held at vref
-vdd        vdd   0     {vdd}
+* Every source reaches the cell through a resistor: with the supply and the
+* held end ideal, the tight-tolerance transient stopped at the control edges
+* of the release on their branch currents (timestep too small)
+vdd        vdds  0     {vdd}
+rvdd       vdds  vdd   10
 vq         vq    0     {vq_bias}
-evg1       vg1   0     vol='v(vq) + 7/9 * (v(a) - vref)'
-evg2       vg2   0     vol='v(vq) + 4/9 * (v(a) - vref)'
-evg3       vg3   0     vol='v(vq) + 1/9 * (v(a) - vref)'
+* Gate weights 7/9, 4/9 and 1/9 of the drive, b being held at vref
+evg1       vg1s  0     vol='v(vq) + 7/9 * (v(a) - vref)'
+evg2       vg2s  0     vol='v(vq) + 4/9 * (v(a) - vref)'
+evg3       vg3s  0     vol='v(vq) + 1/9 * (v(a) - vref)'
+rvg1       vg1s  vg1   1k
+rvg2       vg2s  vg2   1k
+rvg3       vg3s  vg3   1k
 * Controls as precharge_driver releases the gates at 100 us: the switch off,
 * the dummies on 2 ns later and the hold path on after 5 ns
 vclose     close0 0    pwl(0 0 100u 0 100.001u {vdd})
@@ -37,7 +44,8 @@ rhold      hold0  hold       100
 vdrive     a0    0     {vref}
 vsine      a1    a0    sin(0 {amplitude} 1k 200u)
 rdrive     a1    a     1k
-vground    b     0     {vref}
+vground    bs    0     {vref}
+rground    bs    b     10
 
 x1 a b vg1 vg2 vg3 close_b open_pulse dummy hold vdd 0 qfg_resistor
 

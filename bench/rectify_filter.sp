@@ -20,7 +20,7 @@ vdd       vdd       0 {vdd}
 vref_src  vref_src  0 {vref}
 vin_src   vin_src   0 dc {vref} ac 1 sin({vref} {tone_peak} {f_tone} {tone_start})
 vtune_src vtune_src 0 0.45
-vpre      pre_src   0 dc 0 pwl(0 {vdd} {release_time} {vdd} {release_time + 1n} 0)
+vpre      pre_src   0 dc {vdd} pwl(0 {vdd} {release_time} {vdd} {release_time + 1n} 0)
 
 .include fixture.spice
 
@@ -55,7 +55,11 @@ end
 destroy all
 save v($gate_1_1) v($guard_1_1) v($gate_1_2) v($guard_1_2) v($gate_1_3) v($guard_1_3)
 save v($gate_2_1) v($guard_2_1) v($gate_2_2) v($guard_2_2) v($gate_2_3) v($guard_2_3)
-option reltol=1e-6 abstol=1e-15 chgtol=1e-18
+* KLU: with the Sparse solver the transient's operating point at the 10 Hz
+* setting failed at the tight tolerances and its fallback left hp some
+* 0.35 V off vref at the release
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18 itl1=500 itl2=500
+option klu
 echo tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 tran $&step_setting $&stop_setting 0 $&step_setting
 

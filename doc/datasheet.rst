@@ -17,7 +17,11 @@ and holds its charge once it is released. The guard node carries the gate's
 ideal waveform (a tap of a ladder between two replicas of the tuning law),
 and the switch and every junction on the gate return to it, so a sustained
 signal does not move the stored gate voltage. Every amplifier and the
-tuning are referred to a buffered common mode (vcm) instead of to VDD.
+tuning are referred to a buffered common mode (vcm) instead of to VDD. The
+precharge pin drives a Schmitt trigger and a sequencer (precharge_driver)
+that opens every switch, then turns on the release dummies, then engages
+the switches' hold path, with edges of a few nanoseconds whatever the
+pin's edge.
 
 The summing amplifier and two inverting integrators form the loop. The
 integrators and their QFG resistors are the drawn core (khn_core).
@@ -38,20 +42,26 @@ integrators and their QFG resistors are the drawn core (khn_core).
   vtune --> gate_bias (x2) --> guard nodes of the three gates of each QFG
             hp or bp            resistor, which precharge copies onto the gates
   ibias --> bias_mirror    --> 1 uA to each amplifier, 0.5 uA to each gate_bias
+  precharge --> precharge_driver --> close_b, open_pulse, dummy, hold of every
+                                     QFG gate's switch, release dummy and hold path
 
 The figures below name the run that made each of them and say whether it
 comes from the extracted core, the schematic or the real-number model. In
 the sign-off configuration signoff/khn.toml, khn_core with its two
 qfg_resistor and two miller_ota cells and the summer's miller_ota are their
 Magic extraction (capacitance only), and the summing resistors, the two
-gate_bias cells, cm_buffer and bias_mirror are schematics with estimated
-wire loads. "Extracted core" below means this mix.
+gate_bias cells, precharge_driver, cm_buffer and bias_mirror are schematics
+with estimated wire loads. "Extracted core" below means this mix. Every
+transient in which the QFG gates are released runs with reltol = 1e-6,
+abstol = 1e-15 and chgtol = 1e-18, so that ngspice's current residual does
+not charge the floating gates (design failures record, section 1.40).
 
-Sections 4, 5, 12, 13 and 14 come from the sign-off run of the design with
-guard nodes. The tuning table and plots of section 6, the responses,
-distortion, noise and supply-rejection figures of sections 7 to 10, and the
-model table of section 11 come from runs of the earlier design, whose gates
-returned to vqfg through tune_generator, and have not been made again yet.
+Sections 4, 5, 12, 13, 14 and 15 come from the sign-off run of the design
+with guard nodes and precharge_driver. The tuning table and plots of
+section 6, the responses, distortion, noise and supply-rejection figures of
+sections 7 to 10, and the model table of section 11 come from runs of the
+earlier design, whose gates returned to vqfg through tune_generator. They
+are made again on the whole macro's extraction once the filter is drawn.
 
 2 Pins
 ======
@@ -88,8 +98,8 @@ The top cell khn_filter has the following pins.
    * - precharge
      - input
      - 0 or vdd
-     - ties every QFG gate to its own guard node while high; edges of 10 ns
-       or less
+     - ties every QFG gate to its own guard node while high; Schmitt input,
+       any edge from 1 ns to 100 us
    * - lp, bp, hp
      - output
      - vcm +/- 0.3 V
@@ -123,7 +133,8 @@ test conditions of every bench.
    * - vtune source impedance
      - 10 kOhm
    * - precharge source impedance
-     - 100 Ohm, edges of 1 ns
+     - 100 Ohm, edges of 1 ns (falls of 1 us and 100 us in the release_slow
+       bench)
    * - load on lp, bp and hp
      - 1 pF each
 
@@ -209,9 +220,12 @@ from ngspice .noise, and the 1 kOhm source adds 0.13 uV of it.
 5 Operating rules
 =================
 
-Each QFG gate stores the averaged voltage of its unit's terminals at the
-instant precharge falls, so f0 is set at that instant and the rules below
-follow.
+Each QFG gate stores the voltage of its guard node at the instant the
+switches open, so f0 is set at that instant. While precharge is high the
+gates follow their guards and the loop settles at the new f0, so each rule
+below is a pulse long enough for the loop to settle. The pulses are
+verified at the three corners on the extracted core, for f0 from 10 Hz to
+10 kHz.
 
 .. list-table:: Operating rules
    :header-rows: 1
@@ -220,42 +234,89 @@ follow.
      - Rule
      - Shown by
    * - power-up
-     - precharge high for at least 100 us once vdd is up
-     - function bench, rows function_tt and function
+     - precharge high once vdd is up, for the larger of 0.5 ms and 1 / f0 at
+       f0 (0.1 s at 10 Hz, 10 ms at 100 Hz, 1 ms at 1 kHz, 0.5 ms at
+       10 kHz)
+     - retune bench, power-up at the 10 Hz setting with 0.1 s; function
+       bench at 1 kHz
    * - change of vtune
-     - precharge high after every change, at least 20 ms at 100 Hz and
-       covering the guard nodes' own settling (about 1 ms)
-     - retune bench: gains at 100 Hz within 0.39 dB with the pulse, HP about
-       29 dB low without it (tt)
+     - precharge high after every change, for the same width at the new f0
+     - retune bench: 1 kHz to 100 Hz with 10 ms, 10 Hz to 1 kHz with 1 ms,
+       1 kHz to 10 kHz with 0.5 ms
    * - overload
-     - vin back at vref, then precharge high for 4 ms at f0 = 1 kHz
-     - overload bench: f0 within 0.12 % with the pulse, -30 % (tt), -84 %
-       (ss_cold) and -14 % (ff_hot) without it
+     - vin back inside its range, then precharge high for 4 ms at
+       f0 = 1 kHz; the loop's settling scales as 1 / f0
+     - overload bench at f0 = 1 kHz
    * - release
-     - precharge falls within 10 ns; a signal may be present (see below)
-     - precharge bench, row release_step: each gate steps -0.10 to +0.09 mV
+     - any precharge fall from 1 ns to 100 us; a signal may be present
+     - rows release_step (1 ns) and release_slow (1 us, 100 us)
+
+The shortest pulses that passed are given in the design failures record,
+section 1.44. Power-up at the 10 Hz setting needs the most, 30 ms at
+ss_cold, because the loop must bring its outputs back into range, so the
+rule carries a margin of 3.3 there and of 10 or more elsewhere. The guards
+themselves settle within 0.1 ms after a retune. Below 10 Hz the rule is not
+verified.
+
+The pin drives a Schmitt trigger, and the controls of the switches reach
+the gates in the order switch open, release dummy on, hold path on, each
+1 to 4 ns after the one before, whatever the pin's edge. The stored error
+is therefore the same for a fall of 1 ns, 1 us or 100 us, and a slow edge
+with supply noise gives one release (section 14).
 
 Each gate's switch and junctions return to its own guard node, so under a
 sustained 100 mV tone the gates settle within about 1 mV of where precharge
-left them. f0 then moves by +0.34 % (tt), +1.13 % (ss_cold) and -0.38 %
-(ff_hot) for a tone at f0 = 1 kHz, and by -0.27 % (tt), +0.38 % (ss_cold)
-and -0.77 % (ff_hot) at f0 = 10 Hz under a 50 Hz tone (rectify benches). A
-100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
-guards' tracking error and the release step: f0 moves by -0.76 % and
--1.20 % (tt), -0.77 and -0.88 % (ss_cold) and -0.60 and -1.32 % (ff_hot)
+left them. f0 then moves by +0.34 % (tt), +1.08 % (ss_cold) and -0.39 %
+(ff_hot) for a tone at f0 = 1 kHz, and by -0.27 % (tt), +0.30 % (ss_cold)
+and -0.77 % (ff_hot) at f0 = 10 Hz under a 50 Hz tone (rectify benches).
+A 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
+guards' tracking error and the release step: f0 moves by -0.43 % and
+-0.95 % (tt), -0.72 and -0.85 % (ss_cold) and -0.39 and -1.11 % (ff_hot)
 when the pulse ends at the tone's peak and at its zero crossing (tracking
-bench). A refresh with a signal present is therefore possible, as long as
-precharge falls within 10 ns: with a 100 ns fall the stored error grows to
-about 12 mV at tt, because the switch's hold drive then lifts the guard tap
-while the switch is still on (design failures record, section 1.37).
+bench). A refresh with a signal present is therefore possible.
 
 The guards follow their gates only while the replica on the resistor's
-input stays above its follower's sink. At the vtune for 10 kHz the largest
-sine at which every gate stays within 7 mV of its guard is 150 mV (tt),
-100 mV (ss_cold) and 250 mV (ff_hot) peak (tracking bench). Above it the
-rectification figures above do not apply. After an overload, precharge is
-pulsed for 4 ms as before; the guards recover with the replicas, whose
-wait is covered by that pulse at f0 = 1 kHz (overload bench).
+input stays above its follower's sink, and no follower can pull a guard
+below vss. The table gives the largest hp amplitude at which every gate
+stays within 7 mV of its guard (tracking bench, amplitude in steps of
+25 mV, stopped at the first failure) and the sustained vin range that
+follows, that limit divided by 1.155, since hp peaks at 1.155 times vin
+near 1.4 f0.
+
+.. list-table:: Swing limits and sustained vin range (mV peak)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - hp limit at f0 = 1 kHz
+     - 250
+     - 175
+     - 350
+   * - sustained vin range at f0 = 1 kHz
+     - 216
+     - 152
+     - 303
+   * - hp limit at f0 = 10 kHz
+     - 175
+     - 100
+     - 250
+   * - sustained vin range at f0 = 10 kHz
+     - 152
+     - 87
+     - 216
+   * - f0 shift with a tone at the 1 kHz limit, gates settled (%)
+     - +1.57
+     - +2.96
+     - -2.96
+
+The last line comes from ``make rectify-limit``, the rectification bench
+run once at each corner with the tone at that corner's limit. A burst
+beyond the range, up to the full 0.3 V, leaves the gates where they were
+once it ends: each gate's mean after a 2 ms burst of 0.3 V at 10 kHz
+differs from a run without the burst by 0.13 mV at most (row gate_hold).
+After an overload, precharge is pulsed as the table above states.
 
 6 Tuning
 ========
@@ -555,12 +616,17 @@ thousand steps a period.
 12 Layout
 =========
 
-The core measures 29,576 um^2 against a goal of 30,000 um^2. The two QFG resistors sit over the OTA column on the left and
+The core measures 29,981 um^2 against a goal of 30,000 um^2. The two QFG
+resistors sit over the OTA column on the left and
 the common-centroid C_int array with its dummy ring on the right, all
 inside one p+ guard ring. ``signoff run signoff/khn_core.toml`` finds zero
 DRC errors in Magic and KLayout and an LVS match for khn_core,
 qfg_resistor and miller_ota. The picture is made by ``make plots`` from
-build/gds/khn_core.gds.
+build/gds/khn_core.gds. Each resistor's four controls from precharge_driver
+(close_b, open_pulse, dummy, hold) run on met2 lines of their own inside
+the cell and on met1 tracks of their own in the core's channel, and reach
+the core's left edge as pins. Their extracted coupling to any gate net is
+0.07 fF at most (dummy, through MX's own contact).
 
 .. image:: khn_core_layout.png
 
@@ -596,10 +662,103 @@ The mismatch figures are 30 fixed-seed samples at tt.
        the integrators' offsets (sigma 0.49 and 0.75 mV, extracted core) and are
        printed, not judged
 
-14 Open items
+The offset row is judged at the vtune for f0 = 1 kHz. The offset bench also
+prints lp - vref from operating points with precharge high at three
+settings of vtune, in the same 30 samples. At vtune = 0.9 V the two
+vcm-side replicas of gate_bias draw their stacks' current from vcm through
+the buffer's output impedance, and the offset comes within 1.7 mV of the
+limit there.
+
+.. list-table:: lp offset from vref against vtune, tt, 30 samples (mV)
+   :header-rows: 1
+
+   * - vtune
+     - mean
+     - mean -3 sigma to mean +3 sigma
+   * - 0
+     - 0.03
+     - -6.44 to 6.50
+   * - 0.45 V
+     - -0.01
+     - -6.47 to 6.46
+   * - 0.9 V
+     - -11.80
+     - -18.32 to -5.28
+
+14 Precharge input
+==================
+
+precharge_driver is one cell for the filter, between the precharge pin and
+the core. A Schmitt trigger with 1 um channels in its input stack takes the
+pin, and a chain of long-channel stages makes four controls for all six
+QFG gates: close_b (the switches' pull-ups), open_pulse (a pull-down that
+opens each switch with its gate charge going to vss), dummy (the release
+dummies) and hold (each switch's gate held on its own guard node). At the
+pin's fall they switch in the order close_b and open_pulse, dummy, then
+hold as open_pulse ends. At its rise hold and dummy fall before close_b
+closes the switches. Every device that is off in either state has a
+channel of 0.5 um or longer. The figures come from the precharge_driver
+bench (schematic, loaded by the two resistors' control lines) and the
+release_slow bench (extracted core).
+
+.. list-table:: Precharge input
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - falling and rising thresholds (V)
+     -
+     - 0.485 / 1.174
+     - 0.423 / 1.078
+     - 0.539 / 1.281
+   * - hysteresis (V)
+     - at least 0.2
+     - 0.689
+     - 0.655
+     - 0.742
+   * - static current, pin high and low (nA)
+     - at most 10 at tt, 100 elsewhere
+     - 0.039 / 0.051
+     - 0.032 / 0.043
+     - 0.067 / 0.080
+   * - edges of the controls, 10 to 90 % (ns)
+     -
+     - 0.8 to 2.4
+     - 1.0 to 3.6
+     - 0.8 to 1.8
+   * - dummy after open_pulse, hold after dummy (ns)
+     -
+     - 1.8, 2.0
+     - 2.6, 2.7
+     - 1.4, 1.7
+   * - releases for a 100 us fall with 10 mV of supply ripple
+     - exactly 1
+     - 1
+     - 1
+     - 1
+   * - gate step, pin fall of 1 us (mV)
+     - -0.5 to 0.5
+     - -0.07 to +0.07
+     - -0.07 to +0.07
+     - -0.06 to +0.09
+   * - gate step, pin fall of 100 us (mV)
+     - -0.5 to 0.5
+     - -0.08 to +0.06
+     - -0.19 to -0.18
+     - -0.18 to -0.15
+
+The supply power with precharge high equals that in hold to five digits
+(195 uW at tt, power bench), since the driver draws current only on an
+edge.
+
+15 Open items
 =============
 
-The item below is not met. It is listed in signoff/pending with its figure.
+The items below are not met or not built yet. Each is listed in
+signoff/pending.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -610,3 +769,13 @@ The item below is not met. It is listed in signoff/pending with its figure.
    * - VDD rejection at 100 kHz, 30 dB (stretch)
      - 27.0 dB at worst (ss_cold), extracted core
      - missed, gates nothing, no attempt recorded yet
+   * - datasheet sections 6 to 11 on the present design
+     - figures of the design before the guard nodes
+     - made again on the whole macro's extraction
+   * - the whole filter drawn as one macro
+     - the summer, summing resistors, gate_bias, precharge_driver,
+       cm_buffer and bias_mirror are schematics
+     - not built yet
+   * - precharge sequencer (logic, its bench, flow and planted fault)
+     - every pulse is issued by the system
+     - not built yet

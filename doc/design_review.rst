@@ -277,7 +277,8 @@ below with the same columns.
      - The largest swing at which every gate stays within 7 mV of its
        guard, at the vtune for 10 kHz, is printed and stated as an
        operating limit (datasheet section 5).
-     - figure guard_swing_limit_mv (bench tracking)
+     - figures guard_swing_limit_1k_mv and guard_swing_limit_10k_mv (bench
+       tracking); see findings 14.3 and 14.7
    * - 13.5
      - A level shifter running class A on I_t lags and rectifies at 20 f0
        and recovers slowly from an overload.
@@ -319,3 +320,139 @@ below with the same columns.
      - The probes are chosen from the netlist in use, and a netlist with
        neither form fails.
      - bench rectify with and without ``--schematic``
+
+4 Findings after the signal-referred gate bias
+==============================================
+
+The guarded design met every row at the three corners on the extracted
+core. Its cells, the extracted gate nets and the plan of the released-gate
+step (the architecture's section 12) were then read, and checks were run on
+the extracted core: a precharge pulse during a tone, a burst inside the vin
+range, the tuning loop's step, f0 against temperature, THD at 200 mV and
+the crossings. The findings are listed below with the same columns.
+
+.. list-table:: Findings after the signal-referred gate bias
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14.1
+     - Whole filter, tt, f0 = 1 kHz, released, a 2 ms burst of 100 mV at
+       10 kHz: every gate of resistor 1 moved -9.9 mV (f0 +14 %) at a 2 us
+       step and reltol = 1e-4, under 0.2 mV with reltol = 1e-6,
+       abstol = 1e-15 and chgtol = 1e-18. Newton's current residual is
+       integrated onto the floating gates.
+     - high
+     - Every transient with released gates runs with those tolerances
+       (function, thd, overload, retune, tracking, precharge, release_slow,
+       offset, power, gate_hold, qfg_swing, rectify's filter run and the
+       model's triangles). The figures that moved are in the design
+       failures record, section 1.40.
+     - row gate_hold (0.3 mV, every corner), which fails at -5.5 mV with
+       reltol = 1e-4
+   * - 14.2
+     - A slow precharge fall stores the guard tap's kick: 12 mV for a
+       100 ns fall (schematic, tt), because MU and MH conduct together
+       while the switch is still on.
+     - high
+     - precharge_driver, one for the filter: a Schmitt trigger on the pin
+       and a sequencer that opens the switches, then turns the release
+       dummies on, then engages the hold path, with edges of 1 to 4 ns
+       whatever the pin's edge.
+     - row release_slow (1 us and 100 us falls, 0.5 mV, every corner); row
+       release_step (1 ns)
+   * - 14.3
+     - Tracking bench at the vtune for 10 kHz: every gate follows its guard
+       within 7 mV only up to 150, 100 and 250 mV (tt, ss_cold, ff_hot),
+       against a vin range of 0.3 V.
+     - medium
+     - The swing limits at f0 = 1 kHz and at 10 kHz are printed at every
+       corner and the sustained vin range is stated from them. Rectification
+       is run once at the limit at f0.
+     - figures guard_swing_limit_1k_mv and guard_swing_limit_10k_mv;
+       ``make rectify-limit``; datasheet section 5
+   * - 14.4
+     - Datasheet sections 6 to 11 come from the design before the guard
+       nodes.
+     - medium
+     - Made again once the whole filter is drawn, on the whole macro's
+       extraction. Until then the datasheet says so where they stand.
+     - datasheet, open items
+   * - 14.5
+     - The crossings had not been run with gate_bias.
+     - medium
+     - ``make crossings`` on the guarded design with precharge_driver. The
+       tune bench's operating point at vtune = 0 failed at
+       ss_cold_low_passives and was mended (design failures record,
+       section 1.39).
+     - the sweeps record, section 1
+   * - 14.6
+     - The rectify bench wrote its decks from Tcl templates.
+     - low
+     - Three plain decks under bench (rectify_filter, rectify_leak,
+       rectify_beta) with parameters. The Tcl writes a wrapper that sets
+       them and keeps the arithmetic.
+     - rows rectification and rectification_mains
+   * - 14.7
+     - No follower can pull a guard below vss, so no sink can give the
+       guards a 0.3 V range at ss_cold.
+     - high
+     - The sustained vin range is the printed hp limit divided by 1.155
+       (hp peaks at 1.155 vin near 1.4 f0). A burst beyond it is shown
+       harmless by gate_hold.
+     - figures of 14.3; row gate_hold
+   * - 14.8
+     - An upward retune with a 100 us pulse leaves the guards high; at
+       vtune = 0 the guards settle with about 1.7 ms (estimates).
+     - high
+     - The pulse after power-up and after a retune lasts the larger of
+       0.5 ms and 1 / f0 at the final f0. The guards were found to settle
+       within 0.1 ms after a step from 10 Hz to 1 kHz, so power-up at 10 Hz,
+       where the loop itself must settle, sets the rule. No sink boost is
+       built.
+     - row retune: 1 kHz to 100 Hz, 10 Hz to 1 kHz, 1 kHz to 10 kHz and
+       power-up at 10 Hz, 1 dB, every corner
+   * - 14.9
+     - With break before make, MS's length no longer balances MX's charge:
+       -0.29 to -0.41 mV at MS = 0.67 um (release_slow, tt).
+     - medium
+     - MS is 0.5 um.
+     - rows release_step and release_slow, every corner
+   * - 14.10
+     - The swing limit was a sine at the resistor's input, and its loop kept
+       a passing amplitude after a failing one.
+     - low
+     - The limit is stated on vin through the 1.155 factor, and the loop
+       stops at the first failure in steps of 25 mV.
+     - figures of 14.3
+   * - 14.11
+     - The vcm-side replicas load vcm at the top of the range.
+     - low
+     - The offset is printed at vtune = 0, 0.45 and 0.9 V from operating
+       points with precharge high. At 0.9 V the mean is -11.8 mV and
+       mean - 3 sigma -18.3 mV (30 seeds, tt), within 1.7 mV of the offset
+       limit. The mirrored return of the stacks' current into vcm is not
+       built yet.
+     - figures lp_offset_vtune_*_mv (bench offset); the offset row stays
+       at f0 = 1 kHz
+   * - 14.12
+     - The macro's area budget of 65,000 um^2 is tight.
+     - low
+     - Taken up when the whole filter is drawn.
+     - the macro's area goal (not built yet)
+   * - 14.13
+     - The level shifter's bandwidth budget of 200 f0 was unreachable and
+       not needed.
+     - low
+     - Replaced by the tracking row and the loop margin.
+     - rows guard_tracking and stability
+   * - 14.14
+     - A minimum-length driver leaks more than 10 nA at ff_hot.
+     - low
+     - Every logic device of precharge_driver has L = 0.5 um and its
+       Schmitt stack and delay stages L = 1 um: 0.04 to 0.08 nA.
+     - rows precharge_static and precharge_static_tt

@@ -683,3 +683,227 @@ corners and the three crossings. Its f0 at vtune = 0 is then 0.136, 0.069
 and 0.753 Hz (tt, ss_cold, ff_hot) and 0.815, 0.087 and 0.595 Hz
 (ff_hot_low, ss_cold_low_passives, ff_hot_high_passives), within 0.1 % of
 the Sparse solver where that one converges.
+
+1.40 Figures under charge-true tolerances
+-----------------------------------------
+
+Every transient with released gates now runs with reltol = 1e-6,
+abstol = 1e-15 and chgtol = 1e-18. The figures that moved are listed below,
+each from ``signoff sim signoff/khn.toml BENCH`` on the extracted core
+before and after the change (gate_bias, cm_buffer and bias_mirror as
+schematics). The CPU times are ngspice's, one thread a run.
+
+.. list-table:: Figures before and after the tight tolerances
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - CPU before and after, tt (s)
+   * - function gain_db, lp / bp / hp
+     - 0.139 / -0.033 / -0.285 to 0.188 / -0.038 / -0.346
+     - 0.144 / -0.028 / -0.271 to 0.166 / -0.030 / -0.301
+     - 0.157 / -0.042 / -0.338 to 0.177 / -0.045 / -0.365
+     - 16 to 23
+   * - thd_pct
+     - 0.444 to 0.440
+     - 0.749 to 0.744
+     - 0.525 to 0.529
+     - 23 to 30
+   * - overload f0_change_pct
+     - +0.007 to -0.002
+     - -0.025 to +0.006
+     - -0.001 to -0.000
+     - 68 to 196
+   * - overload f0 before the overload (Hz)
+     - 1026.2 to 1031.1
+     - 1024.9 to 1027.0
+     - 1030.2 to 1031.8
+     -
+   * - model f0_error_pct / q
+     - 0.021 / 1.0082 to 0.021 / 1.0091
+     - 0.083 / 1.0088 to 0.083 / 1.0093
+     - 0.015 / 1.0089 to 0.014 / 1.0095
+     - 184 to 212 (whole bench)
+   * - qfg_swing hd2 / hd3 (%)
+     - 0.326 / 1.336 to 0.328 / 1.337
+     - 0.923 / 1.040 to 0.925 / 1.042
+     - 0.365 / 1.575 to 0.364 / 1.576
+     - 1 to 1
+   * - rectification (%)
+     - +0.338 to +0.336
+     - +1.134 to +1.078
+     - -0.384 to -0.388
+     - 16 to 21 (filter run)
+   * - rectification_mains (%)
+     - -0.270 to -0.270
+     - +0.375 to +0.301
+     - -0.770 to -0.767
+     - 39 to 39 (filter run)
+   * - guard_tracking (mV)
+     - 1.43 to 1.44
+     - 1.11 to 1.11
+     - 1.85 to 1.87
+     -
+
+The loose tolerance had pulled f0 after release low by 0.2 to 0.5 %. The
+tone's f0 after release stays about 3 % above the AC search's 1 kHz with
+either tolerance, so that offset is not a simulation artefact. The
+precharge, retune, tracking, offset and power benches were tightened in the
+same step as they gained cases, and their figures are in the datasheet.
+
+1.41 Model triangles at the tight tolerances
+--------------------------------------------
+
+Every triangle of the model bench stopped with "timestep too small" at its
+release (100 us) once all three tolerances were tight, while each one
+alone ran. The block deck drove capacitive nodes straight from ideal
+sources (vref, vtune, precharge, the vcm copies and the OTA input). 1 Ohm
+in series still failed. The fixture's impedances (10 kOhm on vref and
+vtune, 100 Ohm on precharge) and 100 Ohm after the vcm copies and the OTA
+input mended it, and R0 is read against the resistor's own terminal
+voltage so that the 100 Ohm does not bias it. The triangles now run after
+every operating point and AC run of the bench.
+
+At ss_cold the triangle at vtune = 0.1 V then read about 190 pA of leak
+where 1.3 pA is right, with the gates 68 mV above their guards after
+release. Its operating point had failed and fallen back to a transient one,
+which left the guards at 0.451 V instead of 0.502 V. 500 iterations a gmin
+step (itl1 = itl2 = 500) and precharge held high in that operating point
+mended it, and the currents at 0.1 V agree with the loose run within 1 %.
+
+1.42 Lone tracking pair at the tight tolerances
+-----------------------------------------------
+
+The tracking bench's lone gate_bias and qfg_resistor stopped with
+"timestep too small" at the lone pair's precharge fall, on the branch of the
+ideal source that copies vtune and later on the precharge and b sources, and
+track_error_mv then read 0, which signoff reported as a failed run. Each
+ideal source was tied straight to a gate or a held node. Each now drives
+through a resistor (10 kOhm on the vtune copy, 100 Ohm on precharge, 10 Ohm
+on b and vcm).
+
+1.43 False state at the 10 Hz setting
+-------------------------------------
+
+The first retune case from 10 Hz to 1 kHz started from an operating point
+at the 10 Hz setting with precharge high. ngspice found a state with hp at
+1.298 V (tt), and after the release the gates drifted -1.27 mV/ms from
+their guards, so the case failed even with a 1 ms pulse (lp +1.0 dB, hp
+-1.5 dB). A quiet release from the 1 kHz operating point drifts 0.001 mV in
+5 ms. The case now starts from a supply ramp with precharge held for
+3 / f0 of the first setting. The power-up case at 10 Hz stopped at the
+precharge fall with a largest step of 1 ms, since ngspice's smallest step is
+1e-11 of the largest, and runs with 100 us.
+
+1.44 Shortest precharge pulses
+------------------------------
+
+Pulse widths were swept in copies of the retune bench on the extracted
+core. From a settled 10 Hz filter to the 1 kHz setting, 50 us failed at
+every corner (lp -2.60, -2.89 and -1.65 dB at tt, ss_cold and ff_hot) and
+100 us passed within 0.05 dB of 0.5 ms, so the guards settle about five
+times faster than the 0.45 ms first estimated. To the 10 kHz setting 10 us
+passed. Power-up at the 10 Hz setting needs the most: 1 ms at ff_hot,
+10 ms at tt (3 ms gave lp -1.53 dB) and 30 ms at ss_cold (10 ms gave hp
++1.84 dB), because the loop itself must bring the outputs back into range.
+The rule is therefore the larger of 0.5 ms and 1 / f0, 3.3 times the
+shortest pulse at the worst case. A boost of the followers' sinks during
+precharge would shorten only the guard slew, which the 0.5 ms floor already
+covers five times over, so it is not built.
+
+1.45 Release step after break before make
+-----------------------------------------
+
+With precharge_driver opening each switch before its hold path engages,
+MH's dump no longer reaches the gate and MS's own charge is set against
+MX's alone. With MS still at 0.67 um the stored step was -0.29 to
+-0.41 mV (release_slow, tt, extracted core). A scan gave +0.11 to +0.27 mV
+at 0.4 um and -0.07 to +0.07 mV at 0.5 um, so MS is 0.5 um.
+
+1.46 A release order slip that the rows do not see
+--------------------------------------------------
+
+Two slips of precharge_driver's order were tried as planted faults. The
+dummy rising with the switch's opening gave a release step of +0.08 to
++0.26 mV, and the hold path engaging with the opening gave +0.05 to
++0.20 mV (tt), both within the release_step limit. The order therefore
+costs a fraction of the budget and is not what a row can catch. The
+planted fault is the dummy's gate taken from the pin's phase, so that the
+dummy never turns on in hold (release_slow -1.21 mV at ff_hot).
+
+1.47 Drawing the control lines
+------------------------------
+
+MK's drain via1 first sat too close to its gate contact (met1.2) and moved
+onto a drain bar. The control pins' via2 pads came too close to the next
+lines (met2.2), so the lines are on a 0.48 um pitch with 0.36 by 0.45 um
+pads, and a control track's pad came within 0.135 um of the bp track, so
+the tracks are 0.45 um apart. The first layout measured 30,032 um^2 against
+the goal of 30,000, and a smaller shift of the device rows gave 29,981.
+Giving qfg_swing and core_match their own precharge_driver put a schematic
+cell into the core's configuration, which signoff refused since the cell
+has no layout. Both benches now drive the controls from bench sources with
+1 ns edges through 100 Ohm, in the release order.
+
+1.48 Offset at the top of the tuning range
+------------------------------------------
+
+The offset bench now prints lp - vref at vtune = 0, 0.45 and 0.9 V from
+operating points with precharge high (30 seeds, tt, extracted core). At
+0.9 V the mean is -11.8 mV and mean - 3 sigma -18.3 mV, against -0.6 mV at
+the 1 kHz setting, because the two vcm-side replicas draw their stacks'
+current from vcm through the buffer's output impedance. The figure is
+within the offset limit of the specification but 1.7 mV from it, and the
+offset row stays at f0 = 1 kHz. The method agrees with transients within
+0.1 mV (0.45 V against a 200 ms transient with precharge high, 0.9 V against
+a released transient).
+
+1.49 Ideal sources at the release edges
+---------------------------------------
+
+Once the branches were merged, the tight tolerances and precharge_driver's
+release edges of 1 to 4 ns stopped three block benches with "timestep too
+small" at the release, each time on the branch of an ideal source. The
+qfg_swing bench stopped on the guard sources, then on the held end b and
+on vdd. Every one of its sources now reaches the cell through a resistor
+(1 kOhm on the guards, 10 Ohm on vdd and on b), and its HD2 and HD3 are
+within 0.005 % of the figures before. The model bench stopped on the
+copy of vcm that drives the resistor's input, at the triangle for
+vtune = 0.4 V (tt) and at others at the other corners, whatever its series
+resistance (100 Ohm to 10 kOhm), the largest step (2 to 100 us), Gear
+integration, a ten times larger iteration limit, or a vcm copy frozen to
+its DC value. KLU ran every triangle at the three corners, so the triangles
+run on KLU. Model f0 error is then 0.007 to 0.098 % and model Q 1.009.
+
+1.50 Leak sweeps of rectify_mains with the release pull-down
+------------------------------------------------------------
+
+With the pull-down MK on each switch's gate, the leak sweep of gate 2 at
+ss_cold fails at four guard levels (0.365 to 0.400 V) at every gmin of
+the list: the operating point at the start of each level falls back to a
+transient one. Fifteen gmin values, node sets on the units' inner nodes
+and a sweep in the opposite direction all left the same four levels. KLU
+converged there but gave false sweeps at tt (a settled shift of -301 mV),
+so it was withdrawn. The row is listed in the pending list at ss_cold.
+
+At the same time the mains filter run read gate levels of 0.70, 0.58 and
+0.47 V at its release at tt, where they should be equal (rectify_mains
+37,482 %). The transient's operating point at the 10 Hz setting failed at
+the tight tolerances and its fallback left hp about 0.35 V off vref, which
+200 us of precharge at f0 = 10 Hz cannot settle. A DC value of the
+precharge source equal to its first value and 500 iterations a gmin step
+did not mend it. The filter run's transient now runs on KLU, whose
+operating point converges there and gives equal gate levels of 0.4195 V at
+the release (tt).
+
+1.51 CPU time of the tracking bench
+-----------------------------------
+
+The tracking bench carried the swing limits and the refresh runs beside the
+guard_tracking figure, 450 to 720 s a corner under the tight tolerances,
+and the planted fault ladder_taps_exchanged reran all of it at every
+corner. The swing limits and the refresh runs moved to a bench of their
+own (swing), whose amplitude loop rises in 50 mV steps to the first
+failure and then tries the 25 mV step below it.

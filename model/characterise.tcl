@@ -205,7 +205,10 @@ alter vtest acmag = 0
     # vpre's waveform. At these tolerances that point needs more iterations
     # per gmin step than the default 50 (vtune = 0.1 V at ss_cold); without
     # them ngspice falls back to a transient operating point, from which the
-    # gates drifted 60 mV after release.
+    # gates drifted 60 mV after release. The triangles run on KLU: with the
+    # Sparse solver the triangle at vtune = 0.4 V stopped at the release with
+    # 'timestep too small' (tt), whatever the largest step, Gear integration
+    # or the iteration limit, and KLU ran every triangle.
     set triangle_steps {}
     if {[llength $triangles] > 0} {
         append triangle_steps {
@@ -214,6 +217,7 @@ let supply = v(vdd)
 alter vpre dc = $&supply
 destroy all
 option reltol=1e-6 abstol=1e-15 chgtol=1e-18 itl1=500 itl2=500
+option klu
 echo transient tolerances: reltol $reltol abstol $abstol chgtol $chgtol
 }
     }
@@ -235,7 +239,8 @@ destroy all
 * Each source reaches the blocks through an impedance, the fixture's where it
 * has one. With ideal sources on capacitive nodes the triangles' transients
 * stop at the release with 'timestep too small' under the tight tolerances.
-vdd       vdd      0 dc {vdd} ac 0
+vdd       vdd_src  0 dc {vdd} ac 0
+rvdd      vdd_src  vdd 10
 vref_src  vref_src 0 {vref}
 rvref     vref_src vref 10k
 ibias     0        ibias {ibias}

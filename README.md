@@ -9,7 +9,9 @@ weak inversion, each with its own capacitively averaged gate. Every
 amplifier and the tuning are referred to a buffered common mode (vcm), not
 to VDD. Each QFG gate's switch and junctions return to a guard node that
 carries the gate's own ideal waveform, so a sustained signal does not move
-the stored gate voltage.
+the stored gate voltage. The precharge pin drives a Schmitt trigger and a
+sequencer that open the switches before the release dummies and the hold
+path engage, so any pin edge from 1 ns to 100 us releases the gates alike.
 
 ## 1 Block diagram
 
@@ -33,6 +35,8 @@ The integrators and their QFG resistors are the core (khn_core).
   vtune --> gate_bias (x2) --> guard nodes of the three gates of each QFG
             hp or bp            resistor, which precharge copies onto the gates
   ibias --> bias_mirror    --> 1 uA to each amplifier, 0.5 uA to each gate_bias
+  precharge --> precharge_driver --> close_b, open_pulse, dummy and hold of
+                                     every QFG gate's switch, dummy and hold path
 ```
 
 ## 2 Results
@@ -96,45 +100,52 @@ for each cell, and one row on each cell alone at the three corners.
 | qfg_resistor | 72.5 x 47.5 | HD2 at 100 mV (%) | at most 1 | 0.33 | 0.92 | 0.37 |
 | miller_ota | 105.0 x 25.0 | phase margin into 5 pF (deg) | at least 60 | 72.2 | 80.7 | 61.3 |
 
-The core's area meets its goal of 30,000 um^2. The layout below is made by
-`make plots` from build/gds/khn_core.gds: the two QFG resistors over the
-OTA column on the left, the common-centroid C_int array with its dummy ring
-on the right, all inside one p+ guard ring. Each QFG gate's switch group
-sits in a deep n-well tub of its own on that gate's guard node, and the six
-guard nodes reach the core's left edge on metal2 tracks between vss
-shields. The picture predates the tubs and is made again by `make plots`.
+The core measures 29,981 um^2 against its goal of 30,000 um^2. The layout
+below is made by `make plots` from build/gds/khn_core.gds: the two QFG
+resistors over the OTA column on the left, the common-centroid C_int array
+with its dummy ring on the right, all inside one p+ guard ring. Each QFG
+gate's switch group sits in a deep n-well tub of its own on that gate's
+guard node, the six guard nodes reach the core's left edge on metal2 tracks
+between vss shields, and the four precharge controls on met1 tracks of
+their own. The picture predates the tubs and the controls and is made
+again by `make plots`.
 
 ![khn_core layout](doc/khn_core_layout.png)
 
 The real-number model (model/khn_model.sv, run in Icarus Verilog) takes
 its parameters from block simulations that the model bench makes at each
-corner, and its f0 agrees with the transistors' within 0.08 %. Its
-precharge stores each guard node's value. Four planted faults are caught:
-the release dummies gated from precharge (row release_step), a C_int unit
-wired to the wrong integrator (LVS of the core), one r_cm unit shorted,
-which the model's Q row shows, and two ladder taps of gate_bias exchanged
-(row guard_tracking).
+corner, and its f0 agrees with the transistors' within 0.1 %. Its
+precharge stores each guard node's value. Five planted faults are caught:
+the release dummies gated from the opening pulse (row release_step), the
+dummy control of precharge_driver taken from the pin's phase (row
+release_slow), a C_int unit wired to the wrong integrator (LVS of the
+core), one r_cm unit shorted, which the model's Q row shows, and two
+ladder taps of gate_bias exchanged (row guard_tracking).
 
-Each QFG gate now returns through its switch and junctions to a guard node
-of its own, a tap of a 1 MOhm ladder in gate_bias between two matched
+Each QFG gate returns through its switch and junctions to a guard node of
+its own, a tap of a 1 MOhm ladder in gate_bias between two matched
 replicas of the tuning law (one on the resistor's input, one on vcm). A
 sustained tone therefore leaves the gates where precharge put them, and a
 precharge pulse with a signal present stores only the guard's tracking
-error: -0.76 % and -1.20 % of f0 after a pulse released at a 50 mV tone's
-peak and zero crossing (tracking bench, tt), where the earlier design gave
-+47.6 % and -32.3 %. The only open item is the stretch row psrr_100k, in
-`signoff/pending`. The datasheet, doc/datasheet.rst, gives the pins, the
-operating rules, the characteristics at each corner, the tuning curve at
-0, 27 and 70 C, the THD map and the model. The design records are in
-doc/failures.rst, doc/design_review.rst and doc/sweeps.rst.
+error (refresh figures of the swing bench, datasheet section 5). Every
+transient with released gates runs with reltol = 1e-6, abstol = 1e-15 and
+chgtol = 1e-18, so that ngspice's current residual does not charge the
+floating gates; the gate_hold row shows it, and fails at -5.5 mV with
+reltol = 1e-4. The operating rules, the sustained vin range against the
+guards' swing limits, the offset against vtune and the precharge input's
+characteristics are in the datasheet, doc/datasheet.rst, with the pins,
+the characteristics at each corner, the tuning curve at 0, 27 and 70 C,
+the THD map and the model. Its sections 6 to 11 still come from the design
+before the guard nodes. The design records are in doc/failures.rst,
+doc/design_review.rst and doc/sweeps.rst. The open items are in
+`signoff/pending`.
 
-There is no logic in this design, so it has no OpenROAD flow and no logic
-bench.
+There is no logic in this design yet, so it has no OpenROAD flow and no
+logic bench.
 
 `signoff run --release` was last run on both configurations at commit
 0b8d4c3, before the guard nodes. It was not run again on this tree, so no
-release verdict is recorded for it. Once the stretch row is either met or
-listed with three recorded attempts, the release runs are repeated.
+release verdict is recorded for it.
 
 ## 3 Use
 
@@ -172,7 +183,7 @@ The project is laid out by view, one block a file.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics: miller_ota, qfg_resistor, gate_bias, cm_buffer, bias_mirror |
+| xschem | leaf schematics: miller_ota, qfg_resistor, precharge_driver, gate_bias, cm_buffer, bias_mirror |
 | netlist | khn_core.spice and khn_filter.spice, the levels above the leaves |
 | layout | Magic scripts of the drawn cells: qfg_resistor, miller_ota and khn_core |
 | bench | one ngspice deck for each bench, and the shared fixture and tuning search |
