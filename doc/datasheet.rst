@@ -146,7 +146,8 @@ The sign-off corners are tt (1.8 V, 27 C, typical passives), ss_cold
 ============================
 
 The table below comes from ``signoff run signoff/khn.toml`` on the extracted
-core, f0 tuned to 1 kHz by vtune unless stated. Offset and Q under mismatch
+core (the run of the merged tree before the clean-clone CI run), f0 tuned to
+1 kHz by vtune unless stated. Offset and Q under mismatch
 are 30 fixed-seed samples at tt.
 
 .. list-table:: Electrical characteristics, extracted core
@@ -170,13 +171,13 @@ are 30 fixed-seed samples at tt.
    * - Q at 100 Hz, 1 kHz, 10 kHz
      - 0.9 to 1.1
      - 1.001 to 1.010
-     - 1.001 to 1.012
-     - 1.000 to 1.009
+     - 1.002 to 1.012
+     - 0.999 to 1.009
    * - VDD to lp rejection at 1 kHz (dB)
      - at least 40
+     - 56.2
      - 56.5
-     - 56.9
-     - 55.6
+     - 55.3
    * - VDD to lp rejection at 100 kHz (dB), stretch
      - at least 30
      - 27.5
@@ -185,8 +186,8 @@ are 30 fixed-seed samples at tt.
    * - lp THD, 100 mV peak at 1 kHz (%)
      - at most 1
      - 0.44
-     - 0.75
-     - 0.52
+     - 0.74
+     - 0.53
    * - input noise, 1 Hz to 1 kHz (uV rms)
      - at most 150
      - 42.7
@@ -194,7 +195,7 @@ are 30 fixed-seed samples at tt.
      - 46.6
    * - lp offset from vref, mean and 3 sigma (mV)
      - -20 to 20
-     - -7.0 to 5.9
+     - -7.2 to 6.0
      -
      -
    * - supply power, bias current excluded (uW)
@@ -204,13 +205,13 @@ are 30 fixed-seed samples at tt.
      -
    * - lp, bp, hp gain at f0 after a supply ramp (dB)
      - -1 to 1
-     - 0.14, -0.03, -0.29
-     - 0.14, -0.03, -0.27
-     - 0.16, -0.04, -0.34
+     - 0.20, -0.04, -0.35
+     - 0.19, -0.03, -0.32
+     - 0.18, -0.05, -0.36
    * - least phase margin of the amplifier and gate_bias loops (deg)
      - at least 60
      - 67.9
-     - 71.4
+     - 72.0
      - 62.6
 
 The f0 figures at vtune = 0 are bounded by ngspice's gmin (1e-12 S across
@@ -266,20 +267,22 @@ with supply noise gives one release (section 14).
 
 Each gate's switch and junctions return to its own guard node, so under a
 sustained 100 mV tone the gates settle within about 1 mV of where precharge
-left them. f0 then moves by +0.34 % (tt), +1.08 % (ss_cold) and -0.39 %
-(ff_hot) for a tone at f0 = 1 kHz, and by -0.27 % (tt), +0.30 % (ss_cold)
-and -0.77 % (ff_hot) at f0 = 10 Hz under a 50 Hz tone (rectify benches).
+left them. f0 then moves by +0.34 % (tt), +1.10 % (ss_cold) and -0.39 %
+(ff_hot) for a tone at f0 = 1 kHz (rectify bench). At f0 = 10 Hz under a
+50 Hz tone it moved by -0.27 % (tt), +0.30 % (ss_cold) and -0.77 % (ff_hot)
+before the release pull-down was added. With it the leak sweep at ss_cold
+does not converge, and the row is open (section 15).
 A 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
 guards' tracking error and the release step: f0 moves by -0.43 % and
 -0.95 % (tt), -0.72 and -0.85 % (ss_cold) and -0.39 and -1.11 % (ff_hot)
-when the pulse ends at the tone's peak and at its zero crossing (tracking
+when the pulse ends at the tone's peak and at its zero crossing (swing
 bench). A refresh with a signal present is therefore possible.
 
 The guards follow their gates only while the replica on the resistor's
 input stays above its follower's sink, and no follower can pull a guard
 below vss. The table gives the largest hp amplitude at which every gate
-stays within 7 mV of its guard (tracking bench, amplitude in steps of
-25 mV, stopped at the first failure) and the sustained vin range that
+stays within 7 mV of its guard (swing bench, amplitude in steps of 50 mV
+to the first failure, then the 25 mV step below it) and the sustained vin range that
 follows, that limit divided by 1.155, since hp peaks at 1.155 times vin
 near 1.4 f0.
 
@@ -644,11 +647,11 @@ The mismatch figures are 30 fixed-seed samples at tt.
      - Run
    * - lp offset from vref (mV)
      - -20 to 20
-     - -7.0 to 5.9
+     - -7.2 to 6.0
      - offset bench, extracted core
    * - Q at f0 = 1 kHz
      - 0.9 to 1.1
-     - 0.966 to 1.032
+     - 0.967 to 1.039
      - q_mismatch bench, extracted core
    * - integrator 1 against 2, unity-gain frequency (%)
      - -2 to 2
@@ -657,7 +660,7 @@ The mismatch figures are 30 fixed-seed samples at tt.
        mismatch samples
    * - each guard node from its own resistor's input, resistor 1 against 2 (mV)
      - -1 to 1
-     - -0.83 to 0.85
+     - -0.70 to 0.65
      - guard_mismatch bench, gate 1's guards; gates 2 and 3 carry more of
        the integrators' offsets (sigma 0.49 and 0.75 mV, extracted core) and are
        printed, not judged
@@ -776,6 +779,12 @@ signoff/pending.
      - the summer, summing resistors, gate_bias, precharge_driver,
        cm_buffer and bias_mirror are schematics
      - not built yet
+   * - f0 under a 100 mV tone at 50 Hz, f0 = 10 Hz (rectification_mains)
+     - leak sweep of gate 2 does not converge at ss_cold
+     - not measured at ss_cold (design failures record, section 1.50)
+   * - corner crossings with precharge_driver
+     - crossings met before precharge_driver was added
+     - not run again
    * - precharge sequencer (logic, its bench, flow and planted fault)
      - every pulse is issued by the system
      - not built yet

@@ -278,7 +278,7 @@ below with the same columns.
        guard, at the vtune for 10 kHz, is printed and stated as an
        operating limit (datasheet section 5).
      - figures guard_swing_limit_1k_mv and guard_swing_limit_10k_mv (bench
-       tracking); see findings 14.3 and 14.7
+       swing); see findings 14.3 and 14.7
    * - 13.5
      - A level shifter running class A on I_t lags and rectifies at 20 f0
        and recovers slowly from an overload.
@@ -349,8 +349,8 @@ the crossings. The findings are listed below with the same columns.
      - high
      - Every transient with released gates runs with those tolerances
        (function, thd, overload, retune, tracking, precharge, release_slow,
-       offset, power, gate_hold, qfg_swing, rectify's filter run and the
-       model's triangles). The figures that moved are in the design
+       offset, power, gate_hold, swing, qfg_swing, rectify's filter run and
+       the model's triangles). The figures that moved are in the design
        failures record, section 1.40.
      - row gate_hold (0.3 mV, every corner), which fails at -5.5 mV with
        reltol = 1e-4
@@ -373,8 +373,8 @@ the crossings. The findings are listed below with the same columns.
      - The swing limits at f0 = 1 kHz and at 10 kHz are printed at every
        corner and the sustained vin range is stated from them. Rectification
        is run once at the limit at f0.
-     - figures guard_swing_limit_1k_mv and guard_swing_limit_10k_mv;
-       ``make rectify-limit``; datasheet section 5
+     - figures guard_swing_limit_1k_mv and guard_swing_limit_10k_mv
+       (bench swing); ``make rectify-limit``; datasheet section 5
    * - 14.4
      - Datasheet sections 6 to 11 come from the design before the guard
        nodes.
@@ -426,8 +426,9 @@ the crossings. The findings are listed below with the same columns.
      - The swing limit was a sine at the resistor's input, and its loop kept
        a passing amplitude after a failing one.
      - low
-     - The limit is stated on vin through the 1.155 factor, and the loop
-       stops at the first failure in steps of 25 mV.
+     - The limit is stated on vin through the 1.155 factor. The loop rises
+       in 50 mV steps, stops at the first failure and then tries the 25 mV
+       step below it.
      - figures of 14.3
    * - 14.11
      - The vcm-side replicas load vcm at the top of the range.

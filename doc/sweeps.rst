@@ -18,9 +18,10 @@ then missed, so no crossing was added as a row.
 
 Both runs predate the signal-referred gate bias, which replaced the
 tuning generator by the two gate_bias cells and moved each switch onto its
-gate's guard node. The crossings have not been run again on that design,
-so gate_bias has not yet been checked at them. The figures below name vqfg
-where the gates then returned.
+gate's guard node. The figures of those runs below name vqfg where the
+gates then returned. A third run on the guarded design is given at the end
+of this section. It predates precharge_driver, and the crossings have not
+been run again with it.
 
 The corners of the run are listed below.
 
@@ -146,3 +147,58 @@ search.
      - +0.06 to +0.12
      - 0.00 to +0.07
      - -0.08 to +0.02
+
+The third run is ``make crossings`` on the guarded design before
+precharge_driver (extracted core, loose tolerances as the benches then
+had). Its only failure was the tune bench's operating point at vtune = 0 at
+ss_cold_low_passives (design failures record, section 1.39), which was
+mended and run again. Its figures follow.
+
+.. list-table:: Crossing results with gate_bias (extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_hot_low
+     - ss_cold_low_passives
+     - ff_hot_high_passives
+   * - f0 at vtune = 0 (Hz)
+     - at most 10
+     - 0.82
+     - 0.087
+     - 0.59
+   * - f0 at vtune = 0.9 V (kHz)
+     - at least 10
+     - 18.5
+     - 19.9
+     - 14.6
+   * - LP, BP and HP gain at f0, least and greatest (dB)
+     - -1 to 1
+     - -0.33, 0.15
+     - -0.26, 0.09
+     - -0.33, 0.19
+   * - least phase margin, amplifier and gate_bias loops (deg)
+     - at least 60
+     - 62.3
+     - 68.4
+     - 66.4
+   * - QFG HD3 / HD2 at 100 mV (%)
+     - 2 / 1
+     - 1.58 / 0.37
+     - 1.03 / 0.03
+     - 1.57 / 0.43
+   * - cm_buffer output impedance at 1 and 10 kHz (kOhm)
+     - at most 5
+     - 4.24
+     - 3.64
+     - 4.17
+   * - gates against their guard nodes before release (mV)
+     - -5 to 5
+     - within 0.0013
+     - within 0.0016
+     - within 0.0008
+   * - gate step at release, vtune = 0.9 V (mV)
+     - -0.5 to 0.5
+     - +0.01 to +0.13
+     - -0.03 to +0.14
+     - -0.06 to +0.02
