@@ -270,8 +270,9 @@ sustained 100 mV tone the gates settle within about 1 mV of where precharge
 left them. f0 then moves by +0.34 % (tt), +1.10 % (ss_cold) and -0.39 %
 (ff_hot) for a tone at f0 = 1 kHz (rectify bench). At f0 = 10 Hz under a
 50 Hz tone it moved by -0.27 % (tt), +0.30 % (ss_cold) and -0.77 % (ff_hot)
-before the release pull-down was added. With it the leak sweep at ss_cold
-does not converge, and the row is open (section 15).
+before the release pull-down was added. With it the figure is -0.27 % at
+tt, and the leak sweep does not converge at ss_cold and ff_hot, so the row
+is open (section 15).
 A 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
 guards' tracking error and the release step: f0 moves by -0.43 % and
 -0.95 % (tt), -0.72 and -0.85 % (ss_cold) and -0.39 and -1.11 % (ff_hot)
@@ -780,8 +781,8 @@ signoff/pending.
        cm_buffer and bias_mirror are schematics
      - not built yet
    * - f0 under a 100 mV tone at 50 Hz, f0 = 10 Hz (rectification_mains)
-     - leak sweep of gate 2 does not converge at ss_cold
-     - not measured at ss_cold (design failures record, section 1.50)
+     - -0.27 % at tt; the leak sweep does not converge at ss_cold and ff_hot
+     - not measured at two corners (design failures record, section 1.50)
    * - corner crossings with precharge_driver
      - crossings met before precharge_driver was added
      - not run again

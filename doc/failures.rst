@@ -886,7 +886,10 @@ the list: the operating point at the start of each level falls back to a
 transient one. Fifteen gmin values, node sets on the units' inner nodes
 and a sweep in the opposite direction all left the same four levels. KLU
 converged there but gave false sweeps at tt (a settled shift of -301 mV),
-so it was withdrawn. The row is listed in the pending list at ss_cold.
+so it was withdrawn. In the clean-clone CI run, with the filter run below
+mended, the sweep failed at four levels of gate 3 at ss_cold and stopped
+with "transient op failed" at ff_hot, and gave -0.27 % at tt. The row is
+listed in the pending list.
 
 At the same time the mains filter run read gate levels of 0.70, 0.58 and
 0.47 V at its release at tt, where they should be equal (rectify_mains
