@@ -41,47 +41,55 @@ The integrators and their QFG resistors are the core (khn_core).
 
 ## 2 Results
 
-The table below comes from `signoff run signoff/khn.toml` on the drawn core:
-khn_core, with its two qfg_resistor and two miller_ota cells, and the
-summer's miller_ota are their Magic extraction (capacitance only), and the
-summing resistors, the two gate_bias cells, cm_buffer and bias_mirror are
-their schematics with estimated wire loads. The corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C,
-passives low). Offset and the mismatch rows are 30 fixed-seed samples at tt.
+The table below comes from `signoff run signoff/khn.toml` in the
+clean-clone CI run of commit 7758f86, on the drawn core: khn_core, with its
+two qfg_resistor and two miller_ota cells, and the summer's miller_ota are
+their Magic extraction (capacitance only), and the summing resistors, the
+two gate_bias cells, precharge_driver, cm_buffer and bias_mirror are their
+schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, passives high) and ff_hot (1.98 V, 70 C, passives
+low). Offset and the mismatch rows are 30 fixed-seed samples at tt. Every
+transient with released gates runs with reltol = 1e-6, abstol = 1e-15 and
+chgtol = 1e-18.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | f0 at vtune = 0 (Hz) | at most 10 | 0.14 | 0.07 | 0.75 | met |
 | f0 at vtune = 0.9 V (kHz) | at least 10 | 17.5 | 15.7 | 18.5 | met |
-| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 1.001 to 1.010 | 1.001 to 1.012 | 1.000 to 1.009 | met |
-| VDD rejection at 1 kHz (dB) | at least 40 | 56.5 | 56.9 | 55.6 | met |
-| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.44 | 0.75 | 0.52 | met |
+| Q at 100 Hz, 1 kHz, 10 kHz | 0.9 to 1.1 | 1.001 to 1.010 | 1.002 to 1.012 | 0.999 to 1.009 | met |
+| VDD rejection at 1 kHz (dB) | at least 40 | 56.2 | 56.5 | 55.3 | met |
+| lp THD, 100 mV at 1 kHz (%) | at most 1 | 0.44 | 0.74 | 0.53 | met |
 | input noise, 1 Hz to 1 kHz (uV) | at most 150 | 42.7 | 40.0 | 46.6 | met |
-| lp offset, mean and 3 sigma (mV) | -20 to 20 | -7.0 to 5.9 | | | met |
+| lp offset, mean and 3 sigma (mV) | -20 to 20 | -7.2 to 6.0 | | | met |
 | supply power (uW) | at most 300 | 195 | | | met |
-| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.14, -0.03, -0.29 | 0.14, -0.03, -0.27 | 0.16, -0.04, -0.34 | met |
-| least phase margin of the loops (deg) | at least 60 | 67.9 | 71.4 | 62.6 | met |
-| model against transistors, f0 (%) | at most 5 | 0.02 | 0.08 | 0.02 | met |
+| LP, BP, HP gain at f0 from a supply ramp (dB) | -1 to 1 | 0.20, -0.04, -0.35 | 0.19, -0.03, -0.32 | 0.18, -0.05, -0.36 | met |
+| least phase margin of the loops (deg) | at least 60 | 67.9 | 72.0 | 62.6 | met |
+| model against transistors, f0 (%) | at most 5 | 0.02 | 0.10 | 0.01 | met |
 | VDD rejection at 100 kHz (dB), stretch | at least 30 | 27.5 | 27.0 | 27.7 | missed |
 | f0 at vtune = 0 (Hz), stretch | at most 1 | 0.14 | 0.07 | 0.75 | met |
 
-The project adds rows of its own for the cases that the design review found.
-They come from the same run.
+The project adds rows of its own for the cases that the design reviews
+found. They come from the same run.
 
 | Project row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.966 to 1.032 | | | met |
-| QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.04 to 1.57, 0.33 to 0.92 over the corners | | | met |
-| QFG gates against their guard nodes before release (mV) | -5 to 5 | within 0.002 | within 0.002 | within 0.002 | met |
-| gate step at release, vtune = 0.9 V (mV) | -0.5 to 0.5 | -0.04 to 0.09 | -0.10 to 0.08 | -0.08 to 0.07 | met |
+| Q at 1 kHz, mean and 3 sigma | 0.9 to 1.1 | 0.967 to 1.039 | | | met |
+| QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.34, 0.33 | 1.05, 0.92 | 1.58, 0.37 | met |
+| QFG gates against their guard nodes before release (mV) | -5 to 5 | within 0.001 | within 0.002 | within 0.001 | met |
+| gate step at release, 1 ns pin fall, vtune = 0.9 V (mV) | -0.5 to 0.5 | -0.10 to 0.02 | -0.15 to 0.00 | -0.10 to 0.03 | met |
+| gate step at release, 1 us and 100 us pin falls (mV) | -0.5 to 0.5 | -0.08 to 0.07 | -0.19 to 0.07 | -0.18 to 0.09 | met |
+| precharge_driver static current (nA) | at most 10 at tt, 100 | 0.05 | 0.04 | 0.08 | met |
+| precharge input hysteresis (V) | at least 0.2 | 0.69 | 0.66 | 0.74 | met |
+| releases for a 100 us fall with 10 mV ripple | exactly 1 | 1 | 1 | 1 | met |
 | cm_buffer output impedance, 1 and 10 kHz (kOhm) | at most 5 | 3.83 | 3.64 | 4.17 | met |
-| f0 change after an overload and a precharge pulse (%) | -5 to 5 | within 0.03 | within 0.03 | within 0.03 | met |
-| LP, BP, HP gain at 100 Hz after a retune and a pulse (dB) | -1 to 1 | -0.38 to 0.18 over the corners | | | met |
-| guard nodes, resistor 1 against 2, mean and 3 sigma (mV) | -1 to 1 | -0.83 to 0.85 | | | met |
-| each gate less its guard, 100 mV at f0 / 10, f0, 20 f0 (mV) | at most 7 | 1.43 | 1.11 | 1.85 | met |
-| f0 once the gates settle under a 100 mV tone at 1 kHz (%) | -5 to 5 | +0.34 | +1.13 | -0.38 | met |
-| f0 once the gates settle under a 100 mV tone at 50 Hz, f0 = 10 Hz (%) | -5 to 5 | -0.27 | +0.38 | -0.77 | met |
-| Q of the real-number model at 1 kHz | 0.9 to 1.1 | 1.008 to 1.009 over the corners | | | met |
+| gate change over a 0.3 V burst at 10 kHz, against no burst (mV) | -0.3 to 0.3 | -0.02 to 0.04 | -0.02 to 0.12 | -0.04 to 0.04 | met |
+| f0 change after an overload and a precharge pulse (%) | -5 to 5 | within 0.004 | within 0.004 | within 0.004 | met |
+| LP, BP, HP gain after a retune or power-up with the stated pulse (dB) | -1 to 1 | -0.40 to 0.38 | -0.42 to 0.34 | -0.39 to 0.42 | met |
+| guard nodes, resistor 1 against 2, mean and 3 sigma (mV) | -1 to 1 | -0.70 to 0.65 | | | met |
+| each gate less its guard, 100 mV at f0 / 10, f0, 20 f0 (mV) | at most 7 | 1.43 | 1.10 | 1.86 | met |
+| f0 once the gates settle under a 100 mV tone at 1 kHz (%) | -5 to 5 | +0.34 | +1.10 | -0.39 | met |
+| f0 once the gates settle under a 100 mV tone at 50 Hz, f0 = 10 Hz (%) | -5 to 5 | -0.27 | not measured | not measured | open |
+| Q of the real-number model at 1 kHz | 0.9 to 1.1 | 1.009 | 1.009 | 1.009 | met |
 
 The least phase margin covers the summer, both integrators, the
 common-mode buffer and the sixteen replica loops of the two gate_bias cells
@@ -89,16 +97,25 @@ common-mode buffer and the sixteen replica loops of the two gate_bias cells
 in a probed copy of the core's schematic, with the extracted miller_ota and
 qfg_resistor cells inside it. The f0 figures at vtune = 0 are bounded by
 ngspice's gmin (1e-12 S across every junction), so they are upper bounds.
+The rectification row at f0 = 10 Hz is open: since the release pull-down
+was added to each switch's gate, its leak sweep does not converge at
+ss_cold and ff_hot (signoff/pending, design failures record 1.50).
+
+The swing bench prints the largest hp amplitude at which every gate follows
+its guard within 7 mV, and the refresh figures, with no row, so the
+sign-off run does not run it. `make sim` runs it at tt, and `signoff sim
+signoff/khn.toml swing --corner tt,ss_cold,ff_hot` at every corner. Its
+figures are in the datasheet, section 5.
 
 The drawn cells are checked by `signoff run signoff/khn_core.toml`, which
 ended in SIGNOFF PASS: zero DRC errors in Magic and KLayout and an LVS match
 for each cell, and one row on each cell alone at the three corners.
 
-| Cell | Size (um) | Row on the cell's extraction | Limit | tt | ss_cold | ff_hot |
+| Cell | Size | Row on the cell's extraction | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| khn_core | 29,576 um^2 | integrator 1 against 2, unity-gain frequency (%) | -2 to 2 | 0.22 | 0.20 | 0.25 |
-| qfg_resistor | 72.5 x 47.5 | HD2 at 100 mV (%) | at most 1 | 0.33 | 0.92 | 0.37 |
-| miller_ota | 105.0 x 25.0 | phase margin into 5 pF (deg) | at least 60 | 72.2 | 80.7 | 61.3 |
+| khn_core | 29,981 um^2 | integrator 1 against 2, unity-gain frequency (%) | -2 to 2 | 0.22 | 0.20 | 0.25 |
+| qfg_resistor | 3,487 um^2 | HD2 at 100 mV (%) | at most 1 | 0.33 | 0.92 | 0.37 |
+| miller_ota | 2,625 um^2 | phase margin into 5 pF (deg) | at least 60 | 72.2 | 80.7 | 61.3 |
 
 The core measures 29,981 um^2 against its goal of 30,000 um^2. The layout
 below is made by `make plots` from build/gds/khn_core.gds: the two QFG
@@ -165,10 +182,14 @@ ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and the sky130A kit
 under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list. `.ci/run` builds the netlists and the layout from source, runs both
-commands' checks and prints the pending list; on this machine's 8 cores it
-took 1366 s (22.8 minutes) from an empty HOME on a clean clone, within the aim of 30 minutes.
-In that run signoff/khn.toml and signoff/khn_core.toml both ended in
-SIGNOFF PASS, with the stretch row psrr_100k printed as missed.
+commands' checks and prints the pending list. On this machine's 8 cores the
+clean-clone run of commit 7758f86 from an empty HOME took 1946 s
+(32.4 minutes), over the aim of 30 minutes: the tight tolerances of the
+released-gate transients cost about twice the CPU time of the benches that
+carry them. In that run signoff/khn.toml ended in SIGNOFF OPEN, with only
+the rectification row at f0 = 10 Hz failing (on the pending list) and its
+four planted faults caught, and signoff/khn_core.toml in SIGNOFF PASS; the
+project's tests gave 111 passed, 0 failed.
 
 The datasheet's plots are made outside CI, from runs whose tables stay in
 build: `make plots-sim` (responses, noise and the tuning curve of the
