@@ -274,10 +274,12 @@ before the release pull-down was added. With it the figure is -0.27 % at
 tt, and the leak sweep does not converge at ss_cold and ff_hot, so the row
 is open (section 15).
 A 100 us precharge pulse during a 50 mV tone at f0 = 1 kHz stores only the
-guards' tracking error and the release step: f0 moves by -0.43 % and
--0.95 % (tt), -0.72 and -0.85 % (ss_cold) and -0.39 and -1.11 % (ff_hot)
-when the pulse ends at the tone's peak and at its zero crossing (swing
-bench). A refresh with a signal present is therefore possible.
+guards' tracking error and the release step: f0 moves by -0.39 % and
+-0.91 % at tt (swing bench, ``signoff sim signoff/khn.toml swing --corner
+tt``, extracted core) when the pulse ends at the tone's peak and at its
+zero crossing. Before precharge_driver the same runs gave -0.72 and -0.85 %
+at ss_cold and -0.39 and -1.11 % at ff_hot. A refresh with a signal present
+is therefore possible.
 
 The guards follow their gates only while the replica on the resistor's
 input stays above its follower's sink, and no follower can pull a guard
@@ -285,7 +287,9 @@ below vss. The table gives the largest hp amplitude at which every gate
 stays within 7 mV of its guard (swing bench, amplitude in steps of 50 mV
 to the first failure, then the 25 mV step below it) and the sustained vin range that
 follows, that limit divided by 1.155, since hp peaks at 1.155 times vin
-near 1.4 f0.
+near 1.4 f0. The tt column comes from the swing bench on the present
+design, and the ss_cold and ff_hot columns from the same loop in steps of
+25 mV before precharge_driver was added, which gave the tt column too.
 
 .. list-table:: Swing limits and sustained vin range (mV peak)
    :header-rows: 1
@@ -316,7 +320,8 @@ near 1.4 f0.
      - -2.96
 
 The last line comes from ``make rectify-limit``, the rectification bench
-run once at each corner with the tone at that corner's limit. A burst
+run once at each corner with the tone at that corner's limit, before
+precharge_driver was added. A burst
 beyond the range, up to the full 0.3 V, leaves the gates where they were
 once it ends: each gate's mean after a 2 ms burst of 0.3 V at 10 kHz
 differs from a run without the burst by 0.13 mV at most (row gate_hold).
