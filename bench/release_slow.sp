@@ -28,6 +28,8 @@ set fall_name = release_1us_mv
 .control
 alterparam fall=100u
 reset
+* reset restores the deck's options
+option reltol=1e-6 abstol=1e-15 chgtol=1e-18
 set fall_name = release_100us_mv
 .endc
 .include release_slow.inc

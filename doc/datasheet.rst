@@ -755,9 +755,9 @@ release_slow bench (extracted core).
      - -0.06 to +0.09
    * - gate step, pin fall of 100 us (mV)
      - -0.5 to 0.5
-     - -0.08 to +0.06
-     - -0.19 to -0.18
-     - -0.18 to -0.15
+     - -0.07 to +0.07
+     - -0.07 to +0.07
+     - -0.06 to +0.09
 
 The supply power with precharge high equals that in hold to five digits
 (195 uW at tt, power bench), since the driver draws current only on an

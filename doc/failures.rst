@@ -910,3 +910,15 @@ and the planted fault ladder_taps_exchanged reran all of it at every
 corner. The swing limits and the refresh runs moved to a bench of their
 own (swing), whose amplitude loop rises in 50 mV steps to the first
 failure and then tries the 25 mV step below it.
+
+1.52 Options lost at reset
+--------------------------
+
+The release_slow bench set the tight tolerances once, and its second case
+(a 100 us pin fall) followed a ``reset``, which restores the deck's own
+options, so that case ran at the default tolerances. It read a common shift
+of about -0.18 mV on every gate at ss_cold and ff_hot, which looked like a
+slow-edge effect. The option is now set again after the reset, and the
+100 us case reads -0.07 to +0.09 mV, within 0.005 mV of the 1 us case at
+every corner (``signoff sim signoff/khn.toml release_slow``, extracted
+core). The tracking and swing benches set the option after every reset.

@@ -77,7 +77,7 @@ found. They come from the same run.
 | QFG resistor HD3, HD2 at 100 mV (%) | 2, 1 | 1.34, 0.33 | 1.05, 0.92 | 1.58, 0.37 | met |
 | QFG gates against their guard nodes before release (mV) | -5 to 5 | within 0.001 | within 0.002 | within 0.001 | met |
 | gate step at release, 1 ns pin fall, vtune = 0.9 V (mV) | -0.5 to 0.5 | -0.10 to 0.02 | -0.15 to 0.00 | -0.10 to 0.03 | met |
-| gate step at release, 1 us and 100 us pin falls (mV) | -0.5 to 0.5 | -0.08 to 0.07 | -0.19 to 0.07 | -0.18 to 0.09 | met |
+| gate step at release, 1 us and 100 us pin falls (mV) | -0.5 to 0.5 | -0.07 to 0.07 | -0.07 to 0.07 | -0.06 to 0.09 | met |
 | precharge_driver static current (nA) | at most 10 at tt, 100 | 0.05 | 0.04 | 0.08 | met |
 | precharge input hysteresis (V) | at least 0.2 | 0.69 | 0.66 | 0.74 | met |
 | releases for a 100 us fall with 10 mV ripple | exactly 1 | 1 | 1 | 1 | met |
@@ -189,7 +189,10 @@ released-gate transients cost about twice the CPU time of the benches that
 carry them. In that run signoff/khn.toml ended in SIGNOFF OPEN, with only
 the rectification row at f0 = 10 Hz failing (on the pending list) and its
 four planted faults caught, and signoff/khn_core.toml in SIGNOFF PASS; the
-project's tests gave 111 passed, 0 failed.
+project's tests gave 111 passed, 0 failed. The release_slow figures above
+come from a later run of that bench alone (``signoff sim signoff/khn.toml
+release_slow``), after its 100 us case was found to run at the default
+tolerances (design failures record 1.52).
 
 The datasheet's plots are made outside CI, from runs whose tables stay in
 build: `make plots-sim` (responses, noise and the tuning curve of the
