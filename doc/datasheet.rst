@@ -57,11 +57,11 @@ abstol = 1e-15 and chgtol = 1e-18, so that ngspice's current residual does
 not charge the floating gates (design failures record, section 1.40).
 
 Sections 4, 5, 12, 13, 14 and 15 come from the sign-off run of the design
-with guard nodes and precharge_driver. The tuning table and plots of
-section 6, the responses, distortion, noise and supply-rejection figures of
-sections 7 to 10, and the model table of section 11 come from runs of the
-earlier design, whose gates returned to vqfg through tune_generator. They
-are made again on the whole macro's extraction once the filter is drawn.
+with guard nodes and precharge_driver. The responses, distortion, noise
+and supply-rejection figures of sections 7 to 10 and the model table of
+section 11 come from runs of the earlier design, whose gates returned to
+vqfg through tune_generator. They are made again on the whole macro's
+extraction once the filter is drawn.
 
 2 Pins
 ======
@@ -330,105 +330,21 @@ After an overload, precharge is pulsed as the table above states.
 6 Tuning
 ========
 
-f0 at a fixed vtune follows the subthreshold transconductor current of the
-tuning generator, so it rises with temperature at low vtune and falls a
-little above 0.75 V, where the QFG units leave weak inversion. The table
-compares the transistors (``signoff sim sweeps/plots.toml plot_tuning``,
-extracted core, typical process) with the real-number model characterised
-at the same corner (``make model-sweeps``).
-
-.. list-table:: f0 (Hz) against vtune at typical process
-   :header-rows: 1
-
-   * - vtune (V)
-     - 0 C, transistors
-     - 0 C, model
-     - 27 C, transistors
-     - 27 C, model
-     - 70 C, transistors
-     - 70 C, model
-   * - 0
-     - 0.316
-     - 0.271
-     - 0.351
-     - 0.304
-     - 0.849
-     - 0.558
-   * - 0.2
-     - 0.376
-     - 0.333
-     - 0.525
-     - 0.484
-     - 1.54
-     - 1.24
-   * - 0.3
-     - 1.13
-     - 1.09
-     - 2.59
-     - 2.53
-     - 8.31
-     - 8.02
-   * - 0.4
-     - 13.7
-     - 13.5
-     - 27.9
-     - 27.7
-     - 66.7
-     - 66.6
-   * - 0.5
-     - 171
-     - 171
-     - 264
-     - 264
-     - 444
-     - 444
-   * - 0.6
-     - 1384
-     - 1384
-     - 1681
-     - 1680
-     - 2092
-     - 2092
-   * - 0.7
-     - 5986
-     - 5985
-     - 6224
-     - 6221
-     - 6412
-     - 6408
-   * - 0.8
-     - 15625
-     - 15618
-     - 15007
-     - 14997
-     - 14015
-     - 14001
-   * - 0.9
-     - 30285
-     - 30231
-     - 27906
-     - 27838
-     - 24704
-     - 24632
-
-Above 10 Hz the model is within 1 % of the transistors. Below it the
-resistor's R0 exceeds 10 GOhm, where ngspice's gmin and the resistor's own
-feedthrough capacitance bear on the transistors' AC figure and the model's
-swing table is read from a triangle capped at 0.2 s, so the two part by up
-to 35 %. From 0 to 70 C f0 moves by a factor of 1.8 near 1 kHz, 2.6 at
-vtune = 0.5 V and 0.8 at 0.9 V. A system that sets f0 open loop from a
-tuning word needs a temperature term.
-
-.. image:: tuning.png
-
-.. image:: model_tuning.png
+vtune sets f0 through the two gate_bias cells. In each, a stack of long
+nfet_01v8 devices turns vtune into a subthreshold current, and two replicas
+of the QFG unit carry sixteen times that current, one on the resistor's
+input and one on vcm. Each replica's gate, one source-gate voltage of a
+unit at that current below its source, is an end of the ladder whose taps
+are the guard nodes, and precharge copies each guard onto its gate. The
+tuning table of the present design is not yet made. Its end points, f0 at
+vtune = 0 and at 0.9 V at each corner, are in section 4.
 
 7 Responses
 ===========
 
 The responses at tt with f0 tuned to 1 kHz come from ``signoff sim
-sweeps/plots.toml plot_response`` on the extracted core (search ended at
-999.2 Hz, vtune = 0.5689 V). hp peaks at +1.12 dB near 1.41 kHz, lp at
+sweeps/plots.toml plot_response`` on the extracted core (the earlier
+design's run, search ended at 999.2 Hz, vtune = 0.5689 V). hp peaks at +1.12 dB near 1.41 kHz, lp at
 +1.22 dB near 708 Hz, and bp is -0.04 dB at 1 kHz. At 100 kHz bp and lp
 level off at -35 and -71 dB, above the ideal slopes, through the
 summing network's and the integrators' feedthrough.
@@ -438,9 +354,9 @@ summing network's and the integrators' feedthrough.
 8 Distortion
 ============
 
-The THD map is lp THD of the real-number model at tt (``make
-model-sweeps``, model characterised by ``signoff sim sweeps/plots.toml
-model --corner tt_27c``) for tones of 25 to 200 mV peak, with f0 at the
+The THD map is lp THD of the real-number model at tt (the earlier
+design's run of ``make model-sweeps``, model characterised by ``signoff sim
+sweeps/plots.toml model --corner tt_27c``) for tones of 25 to 200 mV peak, with f0 at the
 transistors' 1 kHz setting. The transistors were run at five of its points.
 
 .. list-table:: lp THD (%), f0 = 1 kHz, tt
@@ -466,7 +382,8 @@ transistors' 1 kHz setting. The transistors were run at five of its points.
      - 0.848
 
 The transistor column comes from ``signoff sim sweeps/plots.toml
-thd_points --corner tt_27c`` (tuned to 999.2 Hz at vtune = 0.5689 V). The
+thd_points --corner tt_27c`` (the earlier design's run, tuned to 999.2 Hz
+at vtune = 0.5689 V). The
 model agrees near f0 at 100 and 200 mV. Below 100 mV and off f0 it reads
 2.5 to 5 times low. The transistors' THD at 1 kHz falls about as the
 amplitude below 50 mV (0.19 % at 25 mV and 0.09 % at 10 mV, the same deck
@@ -779,7 +696,8 @@ signoff/pending.
      - 27.0 dB at worst (ss_cold), extracted core
      - missed, gates nothing, no attempt recorded yet
    * - datasheet sections 6 to 11 on the present design
-     - figures of the design before the guard nodes
+     - no tuning table; sections 7 to 11 from the design before the guard
+       nodes
      - made again on the whole macro's extraction
    * - the whole filter drawn as one macro
      - the summer, summing resistors, gate_bias, precharge_driver,

@@ -185,9 +185,10 @@ core and of the model. The findings are listed below with the same columns.
    * - 12.9
      - f0 at a fixed vtune moves by a factor of about 1.8 from 0 to 70 C.
      - low
-     - No change to the circuit yet. The datasheet gives the tuning curve
-       at 0, 27 and 70 C from the transistors and from the model.
-     - make plots-sim and make model-sweeps; datasheet section 6
+     - No change to the circuit yet. make plots-sim and make model-sweeps
+       give the tuning curve at 0, 27 and 70 C from the transistors and
+       from the model, not yet run on the present design.
+     - make plots-sim and make model-sweeps
    * - 12.10
      - Overload recovery not built; rectification missed at ss_cold.
      - medium
@@ -457,3 +458,10 @@ the crossings. The findings are listed below with the same columns.
      - Every logic device of precharge_driver has L = 0.5 um and its
        Schmitt stack and delay stages L = 1 um: 0.04 to 0.08 nA.
      - rows precharge_static and precharge_static_tt
+   * - 14.15
+     - Datasheet section 6 gave the earlier design's tuning law: 27.9 kHz
+       at vtune = 0.9 V against 17.5 kHz (tt).
+     - medium
+     - Table, plots and temperature factors withdrawn. Section 6 points to
+       the end points in section 4.
+     - datasheet, open items

@@ -151,10 +151,10 @@ floating gates; the gate_hold row shows it, and fails at -5.5 mV with
 reltol = 1e-4. The operating rules, the sustained vin range against the
 guards' swing limits, the offset against vtune and the precharge input's
 characteristics are in the datasheet, doc/datasheet.rst, with the pins,
-the characteristics at each corner, the tuning curve at 0, 27 and 70 C,
-the THD map and the model. Its sections 6 to 11 still come from the design
-before the guard nodes. The design records are in doc/failures.rst,
-doc/design_review.rst and doc/sweeps.rst. The open items are in
+the characteristics at each corner, the THD map and the model. Its tuning
+table is not yet made on the present design, and its sections 7 to 11
+still come from the design before the guard nodes. The design records are
+in doc/failures.rst, doc/design_review.rst and doc/sweeps.rst. The open items are in
 `signoff/pending`.
 
 There is no logic in this design yet, so it has no OpenROAD flow and no
@@ -195,11 +195,12 @@ release_slow``), after its 100 us case was found to run at the default
 tolerances (design failures record 1.52).
 
 The datasheet's plots are made outside CI, from runs whose tables stay in
-build: `make plots-sim` (responses, noise and the tuning curve of the
-transistors), `make model-sweeps` (the model's tuning curve at three
-temperatures and its THD map) and `make plots` (the layout). The gnuplot
-targets install Debian's gnuplot-nox when it is missing, and fail plainly
-when they cannot.
+build: `make plots-sim` (responses and noise), `make model-sweeps` (the
+model's THD map) and `make plots` (the layout). The same targets also make
+the tuning curves of the transistors and of the model at three
+temperatures, which the datasheet leaves out until they are made on the
+present design. The gnuplot targets install Debian's gnuplot-nox when it
+is missing, and fail plainly when they cannot.
 
 ## 4 Repository
 
