@@ -344,10 +344,10 @@ vtune = 0 and at 0.9 V at each corner, are in section 4.
 
 The responses at tt with f0 tuned to 1 kHz come from ``signoff sim
 sweeps/plots.toml plot_response`` on the extracted core (the earlier
-design's run, search ended at 999.2 Hz, vtune = 0.5689 V). hp peaks at +1.12 dB near 1.41 kHz, lp at
-+1.22 dB near 708 Hz, and bp is -0.04 dB at 1 kHz. At 100 kHz bp and lp
-level off at -35 and -71 dB, above the ideal slopes, through the
-summing network's and the integrators' feedthrough.
+design's run, search ended at 999.2 Hz, vtune = 0.5689 V). hp peaks at
++1.12 dB near 1.41 kHz, lp at +1.22 dB near 708 Hz, and bp is -0.04 dB at
+1 kHz. At 100 kHz bp and lp level off at -35 and -71 dB, above the ideal
+slopes, through the summing network's and the integrators' feedthrough.
 
 .. image:: response.png
 
@@ -356,8 +356,9 @@ summing network's and the integrators' feedthrough.
 
 The THD map is lp THD of the real-number model at tt (the earlier
 design's run of ``make model-sweeps``, model characterised by ``signoff sim
-sweeps/plots.toml model --corner tt_27c``) for tones of 25 to 200 mV peak, with f0 at the
-transistors' 1 kHz setting. The transistors were run at five of its points.
+sweeps/plots.toml model --corner tt_27c``) for tones of 25 to 200 mV
+peak, with f0 at the transistors' 1 kHz setting. The transistors were run
+at five of its points.
 
 .. list-table:: lp THD (%), f0 = 1 kHz, tt
    :header-rows: 1

@@ -460,8 +460,9 @@ the crossings. The findings are listed below with the same columns.
      - rows precharge_static and precharge_static_tt
    * - 14.15
      - Datasheet section 6 gave the earlier design's tuning law: 27.9 kHz
-       at vtune = 0.9 V against 17.5 kHz (tt).
+       at vtune = 0.9 V (plot_tuning, extracted core, tt) against 17.5 kHz
+       in the sign-off run.
      - medium
-     - Table, plots and temperature factors withdrawn. Section 6 points to
-       the end points in section 4.
+     - Table, plots and temperature factors withdrawn, end points in
+       section 4.
      - datasheet, open items

@@ -154,8 +154,8 @@ characteristics are in the datasheet, doc/datasheet.rst, with the pins,
 the characteristics at each corner, the THD map and the model. Its tuning
 table is not yet made on the present design, and its sections 7 to 11
 still come from the design before the guard nodes. The design records are
-in doc/failures.rst, doc/design_review.rst and doc/sweeps.rst. The open items are in
-`signoff/pending`.
+in doc/failures.rst, doc/design_review.rst and doc/sweeps.rst. The open
+items are in `signoff/pending`.
 
 There is no logic in this design yet, so it has no OpenROAD flow and no
 logic bench.
